@@ -1,0 +1,50 @@
+# mobshift build
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LEAVES := bootstrap_switch cap_array dac_switches amplifier comparator threshold_ladder
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/mobshift.toml
+
+export PDK_ROOT
+
+.PHONY: all netlists clockgen levels test stage signoff clean
+
+all: netlists clockgen
+
+netlists: $(NETLISTS)
+
+# netlist one leaf cell with a live .subckt line
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no live .subckt in $@"; rm -f $@; exit 1; }
+
+clockgen: build/clockgen/clockgen.spice
+
+build/clockgen/clockgen.v: rtl/clockgen.sv scripts/synth_clockgen.ys
+	@mkdir -p build/clockgen
+	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/clockgen/typ.lib
+	TMPDIR=/tmp yosys -q -s scripts/synth_clockgen.ys -l build/clockgen/synth.log
+
+build/clockgen/clockgen.spice: build/clockgen/clockgen.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
+	  --include $(STDCELL)/spice/sg13g2_stdcell.spice
+
+# regenerate the committed bench inputs
+levels:
+	$(PYTHON) benches/make_levels.py benches/stage_input.inc
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+stage: all
+	signoff sim $(CONFIG) stage --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

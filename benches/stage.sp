@@ -1,0 +1,47 @@
+* mobshift stage bench
+.include $ROOT/spice/mobshift.spice
+.include $ROOT/benches/lib/backend.spice
+.param tm={1/(8*msps*1e6)}
+.include $ROOT/benches/stage_input.inc
+.csparam tm={tm}
+.csparam tstop={tstop}
+.csparam vdd={vdd}
+.option method=gear reltol=1e-4
+
+* supply, references and bias
+vsupply vdd 0 {vdd}
+vrefp_src refp_src 0 0.8
+vrefn_src refn_src 0 0.4
+vcm_src cm_src 0 0.6
+rrefp refp_src vrefp 10
+rrefn refn_src vrefn 10
+rcm cm_src vcm 10
+cdecp vrefp 0 100p
+cdecn vrefn 0 100p
+cdecc vcm 0 100p
+ibias_src 0 ibias 20u
+rbias ibias 0 1meg
+
+* input through the source impedance
+rsrcp srcp vinp 100
+rsrcn srcn vinn 100
+
+* master clock, reset and rate pin
+vclk clk_src 0 pulse(0 {vdd} {0.5*tm} 0.1n 0.1n {0.5*tm-0.1n} {tm})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {16*tm} 0 {16*tm+0.1n} {vdd})
+rrst rst_src rst_n 50
+vfast fast 0 {msps > 10 ? vdd : 0}
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk rst_n fast voutp voutn code0 code1 phi2 phi2e mobshift
+xnext vdd 0 vcm voutp voutn phi2 phi2e topp topn backend_sampler
+
+.control
+set num_threads=1
+save v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(code0) v(code1) v(phi2e) i(vsupply)
+tran 0.05n $&tstop 0 0.1n
+set wr_singlescale
+set wr_vecnames
+wrdata stage.dat v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(code0) v(code1) v(phi2e) i(vsupply)
+.endc
+.end

@@ -1,0 +1,200 @@
+"""Stage post-processing against synthetic waveforms with known answers."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import stage_post  # noqa: E402
+from waveform import WaveformError, crossings, mean_between, read_table  # noqa: E402
+
+PERIOD = 6.25e-9
+VDD = 1.2
+VREF = 0.4
+THRESHOLDS = (-0.2, 0.0, 0.2)
+
+
+def ideal_residue(vin):
+    code = sum(vin > threshold for threshold in THRESHOLDS)
+    return code, 2 * vin - (code - 1.5) * VREF
+
+
+def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-9):
+    """Waveforms of an ideal stage: conversion n starts at (2 + 8 n) T."""
+    count = len(levels)
+    time = np.arange(0, (2 + 8 * count + 3) * PERIOD, step)
+    start = 2 * PERIOD
+    slot = np.floor((time - start) / PERIOD)
+    index = np.clip((slot // 8).astype(int), 0, count - 1)
+    phase = slot - 8 * (slot // 8)
+
+    vin = np.array(levels)[index]
+    codes, residues = zip(*(ideal_residue(level) for level in levels))
+    codes = np.array(codes)
+    residues = np.array(residues, dtype=float)
+    if residue_error is not None:
+        residues = residues + residue_error(np.array(levels))
+
+    phi2e = np.where((phase >= 3) & (phase < 7) & (slot >= 0), VDD, 0.0)
+    # the code of conversion n shows from 3T of n to 3T of n + 1
+    code_index = np.clip(((slot - 3) // 8).astype(int), 0, count - 1)
+    code = np.where(slot >= 3, codes[code_index], 0)
+    # held value of conversion n from 7.5T of n to 3T of n + 1
+    held_index = np.clip(((slot - 7.5) // 8).astype(int), 0, count - 1)
+    held = np.where(slot >= 7.5, residues[held_index], 0.0)
+    live = residues[index]
+
+    return {
+        "time": time,
+        "v(vinp)": 0.6 + vin / 2,
+        "v(vinn)": 0.6 - vin / 2,
+        "v(voutp)": 0.6 + live / 2,
+        "v(voutn)": 0.6 - live / 2,
+        "v(topp)": 0.6 - held / 2,
+        "v(topn)": 0.6 + held / 2,
+        "v(code0)": VDD * (code % 2),
+        "v(code1)": VDD * (code // 2),
+        "v(phi2e)": phi2e,
+        "i(vsupply)": np.full_like(time, -supply_current),
+    }
+
+
+LEVELS = [0.0, -0.3, 0.35, -0.35, -0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.3, -0.1, 0.1, -0.22, 0.22, 0.38]
+
+
+def run(table, warmup=2, expected=len(LEVELS)):
+    return stage_post.figures(table, PERIOD, VDD, warmup, expected, VREF)
+
+
+def test_ideal_stage_reconstructs():
+    print("ideal stage: error and deviation near zero")
+    values = run(synthetic_table(LEVELS))
+    assert values["error_mv"] < 1e-6
+    assert values["deviation_uv"] < 1e-3
+    assert values["codes_seen"] == 4
+
+
+def test_output_offset_is_halved_at_the_input():
+    print("2 mV output offset reads as 1 mV at the input")
+    values = run(synthetic_table(LEVELS, residue_error=lambda vin: np.full_like(vin, 2e-3)))
+    assert values["error_mv"] == pytest.approx(1.0, rel=1e-3)
+    # an offset is a straight line, so the deviation stays zero
+    assert values["deviation_uv"] < 1e-3
+
+
+def test_reconstruction_error_sign():
+    vin = np.array([0.1])
+    code, residue = ideal_residue(0.1)
+    error = stage_post.reconstruction_error(vin, np.array([code]), np.array([residue + 2e-3]), VREF)
+    assert error[0] == pytest.approx(1e-3)
+
+
+def test_swapped_sampler_plates_fail():
+    table = synthetic_table(LEVELS)
+    table["v(topp)"], table["v(topn)"] = table["v(topn)"], table["v(topp)"]
+    with pytest.raises(WaveformError, match="slope"):
+        run(table)
+
+
+def test_swapped_code_bits_fail_the_error():
+    table = synthetic_table(LEVELS)
+    table["v(code0)"], table["v(code1)"] = table["v(code1)"], table["v(code0)"]
+    assert run(table)["error_mv"] > 50
+
+
+def test_supply_power_includes_bias():
+    print("1 mA at 1.2 V plus 20 uA of bias")
+    values = run(synthetic_table(LEVELS, supply_current=1e-3))
+    assert values["supply_mw"] == pytest.approx(1.2 * 1.02, rel=1e-6)
+
+
+def test_held_against_live():
+    values = run(synthetic_table(LEVELS))
+    assert values["held_live_uv"] < 1e-6
+
+
+def parabola_segments(first, second):
+    """Two segments of three points each, bent by a known amount."""
+    vin = np.array([-0.15, -0.1, -0.05, 0.05, 0.1, 0.15])
+    code = np.array([1, 1, 1, 2, 2, 2])
+    residue = 2 * vin - (code - 1.5) * VREF
+    residue = residue + np.array([first, -2 * first, first, second, -2 * second, second])
+    return vin, code, residue
+
+
+def test_segment_deviation_known_bend():
+    print("bend of 100 uV gives 100 uV input-referred")
+    vin, code, residue = parabola_segments(100e-6, 0.0)
+    assert stage_post.segment_deviation(vin, code, residue) == pytest.approx(100e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(100e-6, 30e-6), (30e-6, 100e-6)])
+def test_segment_deviation_takes_worst_in_either_order(first, second):
+    vin, code, residue = parabola_segments(first, second)
+    assert stage_post.segment_deviation(vin, code, residue) == pytest.approx(100e-6, rel=1e-6)
+
+
+def test_segment_with_two_points_fails():
+    vin = np.array([-0.1, -0.05, 0.05, 0.1, 0.15])
+    code = np.array([1, 1, 2, 2, 2])
+    with pytest.raises(WaveformError):
+        stage_post.segment_deviation(vin, code, 2 * vin)
+
+
+def test_missing_conversion_fails():
+    with pytest.raises(WaveformError):
+        run(synthetic_table(LEVELS), expected=len(LEVELS) + 1)
+
+
+def write_table(path, table, names):
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + list(names)) + "\n")
+        for row in zip(table["time"], *(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_main_reads_a_file(tmp_path, capsys):
+    path = tmp_path / "stage.dat"
+    write_table(path, synthetic_table(LEVELS), stage_post.COLUMNS)
+    code = stage_post.main(["--data", str(path), "--msps", "20", "--vdd", "1.2",
+                            "--warmup", "2", "--conversions", str(len(LEVELS))])
+    assert code == 0
+    printed = capsys.readouterr().out
+    assert "error_mv = " in printed and "deviation_uv = " in printed and "supply_mw = " in printed
+
+
+def test_main_fails_on_missing_file(tmp_path):
+    assert stage_post.main(["--data", str(tmp_path / "none.dat"), "--msps", "20", "--vdd", "1.2",
+                            "--warmup", "2", "--conversions", "16"]) == 1
+
+
+def test_main_fails_on_missing_column(tmp_path):
+    path = tmp_path / "stage.dat"
+    write_table(path, synthetic_table(LEVELS), stage_post.COLUMNS[:-1])
+    assert stage_post.main(["--data", str(path), "--msps", "20", "--vdd", "1.2",
+                            "--warmup", "2", "--conversions", "16"]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "stage.dat"
+    write_table(path, synthetic_table(LEVELS), stage_post.COLUMNS)
+    with open(path, "a") as handle:
+        handle.write("1.0e-6 nan-ish 3\n")
+    with pytest.raises(WaveformError):
+        read_table(path, stage_post.COLUMNS)
+
+
+def test_crossings_tell_edges_apart():
+    time = np.linspace(0, 4, 401)
+    triangle = np.interp(time, [0, 1, 2, 3, 4], [0, 1, 0, 1, 0])
+    assert crossings(time, triangle, 0.5, falling=False) == pytest.approx([0.5, 2.5])
+    assert crossings(time, triangle, 0.5, falling=True) == pytest.approx([1.5, 3.5])
+
+
+def test_mean_between_known_ramp():
+    time = np.linspace(0, 10, 11)
+    assert mean_between(time, time, 2.5, 7.5) == pytest.approx(5.0)
+    with pytest.raises(WaveformError):
+        mean_between(time, time, 5, 12)
