@@ -1,6 +1,7 @@
 * mobshift stage bench
 .include $ROOT/spice/mobshift.spice
 .include $ROOT/benches/lib/backend.spice
+.include $ROOT/benches/lib/sources.spice
 .param tm={1/(8*msps*1e6)}
 .include $ROOT/benches/stage_input.inc
 .csparam tm={tm}
@@ -9,16 +10,8 @@
 .option method=gear reltol=1e-4
 
 * supply, references and bias
-vsupply vdd 0 {vdd}
-vrefp_src refp_src 0 0.8
-vrefn_src refn_src 0 0.4
-vcm_src cm_src 0 0.6
-rrefp refp_src vrefp 10
-rrefn refn_src vrefn 10
-rcm cm_src vcm 10
-cdecp vrefp 0 100p
-cdecn vrefn 0 100p
-cdecc vcm 0 100p
+vsupply vdd 0 pwl(0 0 2n {vdd})
+xrefs vrefp vrefn vcm bench_references
 ibias_src 0 ibias 20u
 rbias ibias 0 1meg
 
@@ -39,7 +32,7 @@ xnext vdd 0 vcm voutp voutn phi2 phi2e topp topn backend_sampler
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(code0) v(code1) v(phi2e) i(vsupply)
-tran 0.05n $&tstop 0 0.1n
+tran 0.05n $&tstop 0 0.1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata stage.dat v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(code0) v(code1) v(phi2e) i(vsupply)

@@ -16,12 +16,8 @@ module clockgen (
   logic [2:0] slot;
   logic [2:0] next_slot;
   logic       track_fall;
-  logic       amplify_rise;
   logic       amplify_fall;
-  logic [2:0] dacp_rise;
-  logic [2:0] dacp_fall;
-  logic [2:0] dacn_rise;
-  logic [2:0] dacn_fall;
+  logic [2:0] decision;
   logic [1:0] count;
   logic [2:0] thermometer;
 
@@ -35,28 +31,19 @@ module clockgen (
     thermometer[2] = (count > 2'd2);
   end
 
-  // slot counter and rising-edge phases
+  // slot counter, rising-edge phases and capture at 3T
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      slot         <= 3'd7;
-      phi1e        <= 1'b0;
-      amplify_rise <= 1'b0;
-      dacp_rise    <= 3'b000;
-      dacn_rise    <= 3'b000;
-      code         <= 2'd0;
+      slot     <= 3'd7;
+      phi1e    <= 1'b0;
+      phi2e    <= 1'b0;
+      decision <= 3'b000;
     end else begin
-      slot         <= next_slot;
-      phi1e        <= (next_slot < 3'd2);
-      amplify_rise <= (next_slot >= 3'd3) && (next_slot <= 3'd6);
-
-      // capture at 3T
+      slot  <= next_slot;
+      phi1e <= (next_slot < 3'd2);
+      phi2e <= (next_slot >= 3'd3) && (next_slot <= 3'd6);
       if (next_slot == 3'd3) begin
-        code      <= count;
-        dacp_rise <= thermometer;
-        dacn_rise <= ~thermometer;
-      end else if (next_slot == 3'd7) begin
-        dacp_rise <= 3'b000;
-        dacn_rise <= 3'b000;
+        decision <= thermometer;
       end
     end
   end
@@ -66,20 +53,20 @@ module clockgen (
     if (!rst_n) begin
       track_fall   <= 1'b0;
       amplify_fall <= 1'b0;
-      dacp_fall    <= 3'b000;
-      dacn_fall    <= 3'b000;
     end else begin
       track_fall   <= phi1e;
-      amplify_fall <= amplify_rise;
-      dacp_fall    <= dacp_rise;
-      dacn_fall    <= dacn_rise;
+      amplify_fall <= phi2e;
     end
   end
 
-  assign phi1  = phi1e | track_fall;
-  assign phi2e = amplify_rise;
-  assign phi2  = amplify_rise | amplify_fall;
-  assign dacp  = dacp_rise | dacp_fall;
-  assign dacn  = dacn_rise | dacn_fall;
+  assign phi1 = phi1e | track_fall;
+  assign phi2 = phi2e | amplify_fall;
+
+  // gate the held decision with phi2; decision leaves its register at 3T
+  // ahead of phi2, which passes one more gate, so the DAC lines do not glitch
+  assign dacp = decision & {3{phi2}};
+  assign dacn = ~decision & {3{phi2}};
+
+  assign code = {decision[1], decision[0] ^ decision[1] ^ decision[2]};
 
 endmodule

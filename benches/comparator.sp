@@ -1,0 +1,51 @@
+* comparator threshold bench
+.include $ROOT/benches/lib/sources.spice
+.param tm=6.25n
+.param first={2*tm}
+.param decisions=50
+.param vstart=0.175
+.param vstop=0.225
+.param tstop={first+(decisions+0.5)*8*tm}
+.csparam tstop={tstop}
+
+* supply, references and the amplifier's input common mode
+vsupply vdd 0 {vdd}
+xrefs vrefp vrefn vcm bench_references
+vcmi_src vcmi 0 0.35
+
+* slow ramp through +Vref/2, one decision per conversion
+vsrcp srcp 0 pwl(0 {0.6+vstart/2} {first} {0.6+vstart/2} {tstop} {0.6+vstart/2+(vstop-vstart)/2*(tstop-first)/(decisions*8*tm)})
+vsrcn srcn 0 pwl(0 {0.6-vstart/2} {first} {0.6-vstart/2} {tstop} {0.6-vstart/2-(vstop-vstart)/2*(tstop-first)/(decisions*8*tm)})
+rsrcp srcp vinp 100
+rsrcn srcn vinn 100
+
+* sampling phases at 20 MS/s, DAC lines idle
+vphi1 phi1 0 pulse(0 {vdd} {first} 0.1n 0.1n {2.5*tm-0.1n} {8*tm})
+vphi1e phi1e 0 pulse(0 {vdd} {first} 0.1n 0.1n {2*tm-0.1n} {8*tm})
+vphi2 phi2 0 pulse(0 {vdd} {first+3*tm} 0.1n 0.1n {4.5*tm-0.1n} {8*tm})
+vidle idle 0 0
+
+* the pin network and its loads
+xtrackp vdd 0 phi1 vinp sp0 sp1 sp2 sp3a sp3b bootstrap_switch
+xtrackn vdd 0 phi1 vinn sn0 sn1 sn2 sn3a sn3b bootstrap_switch
+xcaps sp0 sp1 sp2 sp3a sp3b xp fp sn0 sn1 sn2 sn3a sn3b xn fn 0 cap_array
+xdac vdd 0 phi1e phi2 idle idle idle idle idle idle vrefp vrefn vcm vcmi
++ sp0 sp1 sp2 sp3a sp3b sn0 sn1 sn2 sn3a sn3b xp xn fp fn outp outn strobe dac_switches
+coutp outp 0 1.8p
+coutn outn 0 1.8p
+
+* three comparators on one ladder
+xladder 0 vrefp vrefn taph tapm tapl threshold_ladder
+xcmp0 vdd 0 strobe vinp vinn tapl taph cmp0 comparator
+xcmp1 vdd 0 strobe vinp vinn tapm tapm cmp1 comparator
+xcmp2 vdd 0 strobe vinp vinn taph tapl cmp2 comparator
+
+.control
+set num_threads=1
+save v(vinp) v(vinn) v(strobe) v(cmp2) v(taph) v(tapl)
+tran 0.05n $&tstop 0 0.1n
+set wr_singlescale
+set wr_vecnames
+wrdata comparator.dat v(vinp) v(vinn) v(strobe) v(cmp2) v(taph) v(tapl)
+.endc
+.end
