@@ -9,7 +9,7 @@ CONFIG := signoff/mobshift.toml
 
 export PDK_ROOT
 
-.PHONY: all netlists clockgen levels test stage signoff clean
+.PHONY: all setup netlists clockgen levels test check stage signoff clean
 
 all: netlists clockgen
 
@@ -37,8 +37,17 @@ build/clockgen/clockgen.spice: build/clockgen/clockgen.v scripts/verilog_to_spic
 levels:
 	$(PYTHON) benches/make_levels.py benches/stage_input.inc
 
+setup:
+	bash scripts/setup.sh
+
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# tests, the whole sign-off, and what is still open
+check: test
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 stage: all
 	signoff sim $(CONFIG) stage --corner tt

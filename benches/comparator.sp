@@ -43,7 +43,7 @@ xcmp2 vdd 0 strobe vinp vinn taph tapl cmp2 comparator
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(strobe) v(cmp2) v(taph) v(tapl)
-tran 0.05n $&tstop 0 0.1n
+tran 0.5n $&tstop 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata comparator.dat v(vinp) v(vinn) v(strobe) v(cmp2) v(taph) v(tapl)

@@ -46,7 +46,7 @@ xnext vdd 0 vcm voutp voutn phi2 phi2e topp topn backend_sampler
 .control
 set num_threads=1
 save v(clk) v(voutp) v(voutn)
-tran 0.05n $&tstop 0 0.1n uic
+tran 0.5n $&tstop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata settling.dat v(clk) v(voutp) v(voutn)

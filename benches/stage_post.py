@@ -12,7 +12,18 @@ from waveform import WaveformError, crossings, mean_between, read_table, value_a
 
 COLUMNS = ("v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(topp)", "v(topn)",
            "v(code0)", "v(code1)", "v(phi2e)", "i(vsupply)")
+INNER = {
+    "xp": "v(xdut.xcore.xp)",
+    "xn": "v(xdut.xcore.xn)",
+    "vcmi": "v(xdut.xcore.vcmi)",
+    "top_gate": "v(xdut.xcore.xdac.top_gate)",
+    "strobe": "v(xdut.xcore.strobe)",
+    "tail": "v(xdut.xcore.xamp.tail)",
+}
 BIAS_CURRENT = 20e-6
+
+# a low threshold for the top-plate switch, so the strobe interval errs short
+TOP_SWITCH_VTH = 0.3
 
 
 def conversions(table, period, vdd):
@@ -50,6 +61,35 @@ def segment_deviation(vin, code, residue):
     return worst
 
 
+def inner_figures(table, record, period, vdd):
+    """Summing-node common mode, tail headroom and the top-plate-to-strobe interval."""
+    time = table["time"]
+    late_phi2 = record["edge"] + 0.4 * period
+    common = (table[INNER["xp"]] + table[INNER["xn"]]) / 2 - table[INNER["vcmi"]]
+    offset = value_at(time, common, late_phi2)
+    headroom = vdd - value_at(time, table[INNER["tail"]], late_phi2)
+
+    # top-plate gate falling through vcmi + Vth, then strobe rising through vdd/2
+    gate = table[INNER["top_gate"]] - table[INNER["vcmi"]]
+    opened = crossings(time, gate, TOP_SWITCH_VTH, falling=True)
+    fired = crossings(time, table[INNER["strobe"]], vdd / 2, falling=False)
+    if len(opened) == 0 or len(fired) == 0:
+        raise WaveformError("no top-plate opening or strobe edge")
+    # pair each opening with the nearest strobe edge, which may come first
+    lags = []
+    for instant in opened:
+        nearest = fired[np.argmin(np.abs(fired - instant))]
+        if abs(nearest - instant) < period:
+            lags.append(nearest - instant)
+    if len(lags) < len(record["edge"]):
+        raise WaveformError(f"{len(lags)} strobe intervals for {len(record['edge'])} conversions")
+    return {
+        "sum_cm_mv": 1e3 * offset[np.argmax(np.abs(offset))],
+        "tail_vsd_mv": 1e3 * np.min(headroom),
+        "strobe_lag_ps": 1e12 * np.min(lags),
+    }
+
+
 def figures(table, period, vdd, warmup, expected, vref):
     record = conversions(table, period, vdd)
     count = len(record["edge"])
@@ -77,7 +117,9 @@ def figures(table, period, vdd, warmup, expected, vref):
     current = -mean_between(table["time"], table["i(vsupply)"], start, stop)
     power = vdd * (current + BIAS_CURRENT)
 
+    inner = inner_figures(table, record, period, vdd)
     return {
+        **inner,
         "error_mv": 1e3 * np.max(np.abs(error)),
         "deviation_uv": 1e6 * deviation,
         "supply_mw": 1e3 * power,
@@ -101,7 +143,7 @@ def main(argv=None):
 
     period = 1 / (8 * args.msps * 1e6)
     try:
-        table = read_table(args.data, COLUMNS)
+        table = read_table(args.data, COLUMNS + tuple(INNER.values()))
         values = figures(table, period, args.vdd, args.warmup, args.conversions, args.vref)
     except WaveformError as error:
         print(f"stage_post: {error}", file=sys.stderr)

@@ -62,8 +62,9 @@ module clockgen (
   assign phi1 = phi1e | track_fall;
   assign phi2 = phi2e | amplify_fall;
 
-  // gate the held decision with phi2; decision leaves its register at 3T
-  // ahead of phi2, which passes one more gate, so the DAC lines do not glitch
+  // Gate the held decision with phi2. Both change on the 3T edge, so a DAC line
+  // can glitch for about a gate delay. The DAC switches' own gate drivers absorb
+  // it, and only the settled bottom-plate voltage sets the transferred charge.
   assign dacp = decision & {3{phi2}};
   assign dacn = ~decision & {3{phi2}};
 

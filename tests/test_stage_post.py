@@ -21,7 +21,16 @@ def ideal_residue(vin):
     return code, 2 * vin - (code - 1.5) * VREF
 
 
-def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-9):
+def ramp(time, start, duration, low, high):
+    """Linear edge from low to high starting at each instant of start."""
+    wave = np.full_like(time, low)
+    for instant in np.atleast_1d(start):
+        fraction = np.clip((time - instant) / duration, 0, 1)
+        wave = np.where(time >= instant, low + (high - low) * fraction, wave)
+    return wave
+
+
+def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-9, common_offsets=None):
     """Waveforms of an ideal stage: conversion n starts at (2 + 8 n) T."""
     count = len(levels)
     time = np.arange(0, (2 + 8 * count + 3) * PERIOD, step)
@@ -46,7 +55,26 @@ def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-
     held = np.where(slot >= 7.5, residues[held_index], 0.0)
     live = residues[index]
 
+    # top-plate gate falls over 0.2 ns at 2T, strobe rises over 0.2 ns from 2T + 0.3 ns
+    sampling = start + 8 * PERIOD * np.arange(count) + 2 * PERIOD
+    rising = start + 8 * PERIOD * np.arange(count)
+    top_gate = np.full_like(time, VDD)
+    strobe = np.zeros_like(time)
+    for instant, begin in zip(sampling, rising):
+        top_gate = np.where((time >= instant) & (time < begin + 8 * PERIOD),
+                            np.clip(VDD * (1 - (time - instant) / 0.2e-9), 0, VDD), top_gate)
+        strobe = np.where((time >= instant + 0.3e-9) & (time < begin + 8 * PERIOD),
+                          np.clip(VDD * (time - instant - 0.3e-9) / 0.2e-9, 0, VDD), strobe)
+    offsets = np.zeros(count) if common_offsets is None else np.array(common_offsets)
+    vcmi = np.full_like(time, 0.35)
+
     return {
+        "v(xdut.xcore.xp)": vcmi + offsets[index] + 1e-3,
+        "v(xdut.xcore.xn)": vcmi + offsets[index] - 1e-3,
+        "v(xdut.xcore.vcmi)": vcmi,
+        "v(xdut.xcore.xdac.top_gate)": top_gate,
+        "v(xdut.xcore.strobe)": strobe,
+        "v(xdut.xcore.xamp.tail)": np.full_like(time, VDD - 0.25),
         "time": time,
         "v(vinp)": 0.6 + vin / 2,
         "v(vinn)": 0.6 - vin / 2,
@@ -110,6 +138,22 @@ def test_supply_power_includes_bias():
     assert values["supply_mw"] == pytest.approx(1.2 * 1.02, rel=1e-6)
 
 
+def test_strobe_interval_and_headroom():
+    print("gate crosses vcmi + 0.3 V 91.7 ps after it starts to fall, strobe at 50% 400 ps after")
+    values = run(synthetic_table(LEVELS))
+    assert values["strobe_lag_ps"] == pytest.approx(400 - 0.2e3 * (VDD - 0.65) / VDD, abs=2)
+    assert values["tail_vsd_mv"] == pytest.approx(250, abs=1e-6)
+    assert values["sum_cm_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, -5e-3), (-5e-3, 3e-3)])
+def test_summing_common_mode_takes_worst_in_either_order(first, second):
+    offsets = [0.0] * len(LEVELS)
+    offsets[5], offsets[9] = first, second
+    values = run(synthetic_table(LEVELS, common_offsets=offsets))
+    assert values["sum_cm_mv"] == pytest.approx(-5.0, abs=1e-6)
+
+
 def test_held_against_live():
     values = run(synthetic_table(LEVELS))
     assert values["held_live_uv"] < 1e-6
@@ -157,7 +201,7 @@ def write_table(path, table, names):
 
 def test_main_reads_a_file(tmp_path, capsys):
     path = tmp_path / "stage.dat"
-    write_table(path, synthetic_table(LEVELS), stage_post.COLUMNS)
+    write_table(path, synthetic_table(LEVELS), stage_post.COLUMNS + tuple(stage_post.INNER.values()))
     code = stage_post.main(["--data", str(path), "--msps", "20", "--vdd", "1.2",
                             "--warmup", "2", "--conversions", str(len(LEVELS))])
     assert code == 0
