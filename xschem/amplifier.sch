@@ -1,0 +1,492 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -1200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -1160 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -1120 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -400 -1080 0 0 {name=p4 lab=fast}
+C {ipin.sym} -400 -1040 0 0 {name=p5 lab=phi1e}
+C {ipin.sym} -400 -1000 0 0 {name=p6 lab=phi2}
+C {ipin.sym} -400 -960 0 0 {name=p7 lab=inp}
+C {ipin.sym} -400 -920 0 0 {name=p8 lab=inn}
+C {opin.sym} -400 -880 0 0 {name=p9 lab=outp}
+C {opin.sym} -400 -840 0 0 {name=p10 lab=outn}
+C {ipin.sym} -400 -800 0 0 {name=p11 lab=vcm}
+C {opin.sym} -400 -760 0 0 {name=p12 lab=vcmi}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {ibias diode 20 uA} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MNL1 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=pb}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=ibias}
+C {lab_pin.sym} 340 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vss}
+T {fixed leg 10 uA} 280 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MNL2 l=0.5u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=leg}
+C {lab_pin.sym} 620 0 0 0 {name=l10 lab=ibias}
+C {lab_pin.sym} 660 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
+T {fast leg 30 uA} 600 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MNS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=pb}
+C {lab_pin.sym} 940 0 0 0 {name=l14 lab=fast}
+C {lab_pin.sym} 980 30 0 1 {name=l15 lab=leg}
+C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
+T {leg switch Ron small} 920 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MP0 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=pb}
+C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=pb}
+C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
+T {pbias diode 2.5 uA/um} 1240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPN l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=nb}
+C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pb}
+C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vdd}
+T {nbias feed 20 uA} 1560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MNB l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 -30 0 1 {name=l25 lab=nb}
+C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=nb}
+C {lab_pin.sym} 1940 30 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1940 0 0 1 {name=l28 lab=vss}
+T {nbias diode 20 uA} 1880 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MPC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 30 0 1 {name=l29 lab=ncas}
+C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=pb}
+C {lab_pin.sym} 2260 -30 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 2260 0 0 1 {name=l32 lab=vdd}
+T {ncas feed 20 uA} 2200 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNC1 l=0.8u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l33 lab=ncas}
+C {lab_pin.sym} -20 220 0 0 {name=l34 lab=ncas}
+C {lab_pin.sym} 20 250 0 1 {name=l35 lab=nm}
+C {lab_pin.sym} 20 220 0 1 {name=l36 lab=vss}
+T {cascode replica density} -40 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 220 0 0 {name=MNC2 l=0.5u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 190 0 1 {name=l37 lab=nm}
+C {lab_pin.sym} 300 220 0 0 {name=l38 lab=ncas}
+C {lab_pin.sym} 340 250 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 340 220 0 1 {name=l40 lab=vss}
+T {triode drop for sink Vds} 280 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=MNPC l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 190 0 1 {name=l41 lab=pcas}
+C {lab_pin.sym} 620 220 0 0 {name=l42 lab=nb}
+C {lab_pin.sym} 660 250 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 660 220 0 1 {name=l44 lab=vss}
+T {pcas feed 20 uA} 600 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 220 0 0 {name=MPC1 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 250 0 1 {name=l45 lab=pcas}
+C {lab_pin.sym} 940 220 0 0 {name=l46 lab=pcas}
+C {lab_pin.sym} 980 190 0 1 {name=l47 lab=pm}
+C {lab_pin.sym} 980 220 0 1 {name=l48 lab=vdd}
+T {cascode replica density} 920 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 220 0 0 {name=MPC2 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 250 0 1 {name=l49 lab=pm}
+C {lab_pin.sym} 1260 220 0 0 {name=l50 lab=pcas}
+C {lab_pin.sym} 1300 190 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 1300 220 0 1 {name=l52 lab=vdd}
+T {triode drop for source Vsd} 1240 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 220 0 0 {name=MNR l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 190 0 1 {name=l53 lab=vcmi}
+C {lab_pin.sym} 1580 220 0 0 {name=l54 lab=ibias}
+C {lab_pin.sym} 1620 250 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1620 220 0 1 {name=l56 lab=vss}
+T {replica 40 uA fixed} 1560 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 220 0 0 {name=MPR l=0.15u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 250 0 1 {name=l57 lab=vcmi}
+C {lab_pin.sym} 1900 220 0 0 {name=l58 lab=vcmi}
+C {lab_pin.sym} 1940 190 0 1 {name=l59 lab=xr}
+C {lab_pin.sym} 1940 220 0 1 {name=l60 lab=xr}
+T {pair density replica} 1880 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2240 220 0 0 {name=RR w=0.5e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 190 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 2240 250 0 1 {name=l62 lab=xr}
+T {tail headroom 0.3 V} 2200 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CX model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 0 410 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 0 470 0 1 {name=l64 lab=xr}
+T {bypass replica drop} -40 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 440 0 0 {name=CV model=cap_cmim w=12.9e-6 l=12.9e-6 m=12 spiceprefix=X}
+C {lab_pin.sym} 320 410 0 1 {name=l65 lab=vcmi}
+C {lab_pin.sym} 320 470 0 1 {name=l66 lab=vss}
+T {3 pF top plate reservoir} 280 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 440 0 0 {name=MPT l=0.5u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 470 0 1 {name=l67 lab=tail}
+C {lab_pin.sym} 620 440 0 0 {name=l68 lab=pb}
+C {lab_pin.sym} 660 410 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 660 440 0 1 {name=l70 lab=vdd}
+T {tail 600 uA} 600 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 440 0 0 {name=MP1 l=0.15u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 470 0 1 {name=l71 lab=fa}
+C {lab_pin.sym} 940 440 0 0 {name=l72 lab=inp}
+C {lab_pin.sym} 980 410 0 1 {name=l73 lab=tail}
+C {lab_pin.sym} 980 440 0 1 {name=l74 lab=tail}
+T {gm 3.8 mS at ss_hot} 920 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 440 0 0 {name=MP2 l=0.15u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 470 0 1 {name=l75 lab=fb}
+C {lab_pin.sym} 1260 440 0 0 {name=l76 lab=inn}
+C {lab_pin.sym} 1300 410 0 1 {name=l77 lab=tail}
+C {lab_pin.sym} 1300 440 0 1 {name=l78 lab=tail}
+T {gm 3.8 mS at ss_hot} 1240 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 440 0 0 {name=MN1A l=0.5u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 410 0 1 {name=l79 lab=fa}
+C {lab_pin.sym} 1580 440 0 0 {name=l80 lab=nb}
+C {lab_pin.sym} 1620 470 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 1620 440 0 1 {name=l82 lab=vss}
+T {fixed sink 260 uA} 1560 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 440 0 0 {name=MN2A l=0.5u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 410 0 1 {name=l83 lab=fb}
+C {lab_pin.sym} 1900 440 0 0 {name=l84 lab=nb}
+C {lab_pin.sym} 1940 470 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 1940 440 0 1 {name=l86 lab=vss}
+T {fixed sink 260 uA} 1880 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 440 0 0 {name=MN1B l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 410 0 1 {name=l87 lab=fa}
+C {lab_pin.sym} 2220 440 0 0 {name=l88 lab=ncm}
+C {lab_pin.sym} 2260 470 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 2260 440 0 1 {name=l90 lab=vss}
+T {CM controlled sink} 2200 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MN2B l=0.5u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l91 lab=fb}
+C {lab_pin.sym} -20 660 0 0 {name=l92 lab=ncm}
+C {lab_pin.sym} 20 690 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 20 660 0 1 {name=l94 lab=vss}
+T {CM controlled sink} -40 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 660 0 0 {name=MN3 l=0.8u w=96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 630 0 1 {name=l95 lab=o1a}
+C {lab_pin.sym} 300 660 0 0 {name=l96 lab=ncas}
+C {lab_pin.sym} 340 690 0 1 {name=l97 lab=fa}
+C {lab_pin.sym} 340 660 0 1 {name=l98 lab=vss}
+T {cascode gain at low Vds} 280 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MN4 l=0.8u w=96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 630 0 1 {name=l99 lab=o1b}
+C {lab_pin.sym} 620 660 0 0 {name=l100 lab=ncas}
+C {lab_pin.sym} 660 690 0 1 {name=l101 lab=fb}
+C {lab_pin.sym} 660 660 0 1 {name=l102 lab=vss}
+T {cascode gain at low Vds} 600 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 660 0 0 {name=MP5 l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 690 0 1 {name=l103 lab=o1a}
+C {lab_pin.sym} 940 660 0 0 {name=l104 lab=pcas}
+C {lab_pin.sym} 980 630 0 1 {name=l105 lab=ta}
+C {lab_pin.sym} 980 660 0 1 {name=l106 lab=vdd}
+T {cascode 120 uA} 920 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 660 0 0 {name=MP6 l=0.3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 690 0 1 {name=l107 lab=o1b}
+C {lab_pin.sym} 1260 660 0 0 {name=l108 lab=pcas}
+C {lab_pin.sym} 1300 630 0 1 {name=l109 lab=tb}
+C {lab_pin.sym} 1300 660 0 1 {name=l110 lab=vdd}
+T {cascode 120 uA} 1240 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 660 0 0 {name=MP3 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 690 0 1 {name=l111 lab=ta}
+C {lab_pin.sym} 1580 660 0 0 {name=l112 lab=pb}
+C {lab_pin.sym} 1620 630 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 1620 660 0 1 {name=l114 lab=vdd}
+T {source 120 uA} 1560 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 660 0 0 {name=MP4 l=0.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 690 0 1 {name=l115 lab=tb}
+C {lab_pin.sym} 1900 660 0 0 {name=l116 lab=pb}
+C {lab_pin.sym} 1940 630 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 1940 660 0 1 {name=l118 lab=vdd}
+T {source 120 uA} 1880 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 660 0 0 {name=TON l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 630 0 1 {name=l119 lab=o1a}
+C {lab_pin.sym} 2220 660 0 0 {name=l120 lab=phi2b}
+C {lab_pin.sym} 2260 690 0 1 {name=l121 lab=o1b}
+C {lab_pin.sym} 2260 660 0 1 {name=l122 lab=vss}
+T {short o1 outside phi2} 2200 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=TOP l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 910 0 1 {name=l123 lab=o1a}
+C {lab_pin.sym} -20 880 0 0 {name=l124 lab=phi2}
+C {lab_pin.sym} 20 850 0 1 {name=l125 lab=o1b}
+C {lab_pin.sym} 20 880 0 1 {name=l126 lab=vdd}
+T {short o1 outside phi2} -40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 880 0 0 {name=TSN l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 850 0 1 {name=l127 lab=outp}
+C {lab_pin.sym} 300 880 0 0 {name=l128 lab=phi2b}
+C {lab_pin.sym} 340 910 0 1 {name=l129 lab=outn}
+C {lab_pin.sym} 340 880 0 1 {name=l130 lab=vss}
+T {clear residue before sampling} 280 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 880 0 0 {name=TSP l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 910 0 1 {name=l131 lab=outp}
+C {lab_pin.sym} 620 880 0 0 {name=l132 lab=phi2}
+C {lab_pin.sym} 660 850 0 1 {name=l133 lab=outn}
+C {lab_pin.sym} 660 880 0 1 {name=l134 lab=vdd}
+T {clear residue before sampling} 600 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 880 0 0 {name=MX1 l=0.15u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 850 0 1 {name=l135 lab=cmp}
+C {lab_pin.sym} 940 880 0 0 {name=l136 lab=o1a}
+C {lab_pin.sym} 980 910 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 980 880 0 1 {name=l138 lab=vss}
+T {1/18 of second stage} 920 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 880 0 0 {name=MX2 l=0.15u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 850 0 1 {name=l139 lab=cmp}
+C {lab_pin.sym} 1260 880 0 0 {name=l140 lab=o1b}
+C {lab_pin.sym} 1300 910 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 1300 880 0 1 {name=l142 lab=vss}
+T {1/18 of second stage} 1240 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 880 0 0 {name=MPD l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 910 0 1 {name=l143 lab=cmp}
+C {lab_pin.sym} 1580 880 0 0 {name=l144 lab=cmp}
+C {lab_pin.sym} 1620 850 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 1620 880 0 1 {name=l146 lab=vdd}
+T {sense diode 40 uA} 1560 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 880 0 0 {name=MPQ l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 910 0 1 {name=l147 lab=ncm}
+C {lab_pin.sym} 1900 880 0 0 {name=l148 lab=cmp}
+C {lab_pin.sym} 1940 850 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 1940 880 0 1 {name=l150 lab=vdd}
+T {mirror 1 to 1} 1880 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 880 0 0 {name=MND l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 850 0 1 {name=l151 lab=ncm}
+C {lab_pin.sym} 2220 880 0 0 {name=l152 lab=ncm}
+C {lab_pin.sym} 2260 910 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 2260 880 0 1 {name=l154 lab=vss}
+T {sink ratio 5} 2200 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MN5 l=0.15u w=63u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l155 lab=outp}
+C {lab_pin.sym} -20 1100 0 0 {name=l156 lab=o1a}
+C {lab_pin.sym} 20 1130 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=l158 lab=vss}
+T {gm2 4 mS} -40 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1100 0 0 {name=MN6 l=0.15u w=63u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1070 0 1 {name=l159 lab=outn}
+C {lab_pin.sym} 300 1100 0 0 {name=l160 lab=o1b}
+C {lab_pin.sym} 340 1130 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 340 1100 0 1 {name=l162 lab=vss}
+T {gm2 4 mS} 280 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1100 0 0 {name=MP7 l=0.5u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1130 0 1 {name=l163 lab=outp}
+C {lab_pin.sym} 620 1100 0 0 {name=l164 lab=cmc}
+C {lab_pin.sym} 660 1070 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 660 1100 0 1 {name=l166 lab=vdd}
+T {load 350 uA} 600 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1100 0 0 {name=MP8 l=0.5u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1130 0 1 {name=l167 lab=outn}
+C {lab_pin.sym} 940 1100 0 0 {name=l168 lab=cmc}
+C {lab_pin.sym} 980 1070 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 980 1100 0 1 {name=l170 lab=vdd}
+T {load 350 uA} 920 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 1100 0 0 {name=RZA w=2e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 1070 0 1 {name=l171 lab=o1a}
+C {lab_pin.sym} 1280 1130 0 1 {name=l172 lab=za}
+T {zero near p2} 1240 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1100 0 0 {name=RZB w=2e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1070 0 1 {name=l173 lab=o1b}
+C {lab_pin.sym} 1600 1130 0 1 {name=l174 lab=zb}
+T {zero near p2} 1560 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 1100 0 0 {name=CCA model=cap_cmim w=12.9e-6 l=12.9e-6 m=12 spiceprefix=X}
+C {lab_pin.sym} 1920 1070 0 1 {name=l175 lab=za}
+C {lab_pin.sym} 1920 1130 0 1 {name=l176 lab=outp}
+T {3 pF for noise} 1880 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 1100 0 0 {name=CCB model=cap_cmim w=12.9e-6 l=12.9e-6 m=12 spiceprefix=X}
+C {lab_pin.sym} 2240 1070 0 1 {name=l177 lab=zb}
+C {lab_pin.sym} 2240 1130 0 1 {name=l178 lab=outn}
+T {3 pF for noise} 2200 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1320 0 0 {name=CSP model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1290 0 1 {name=l179 lab=outp}
+C {lab_pin.sym} 0 1350 0 1 {name=l180 lab=cmc}
+T {sense 100 fF} -40 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1320 0 0 {name=CSN model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1290 0 1 {name=l181 lab=outn}
+C {lab_pin.sym} 320 1350 0 1 {name=l182 lab=cmc}
+T {sense 100 fF} 280 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1320 0 0 {name=CRP model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1290 0 1 {name=l183 lab=ap}
+C {lab_pin.sym} 640 1350 0 1 {name=l184 lab=bp}
+T {refresh 150 fF} 600 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1320 0 0 {name=CRN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1290 0 1 {name=l185 lab=an}
+C {lab_pin.sym} 960 1350 0 1 {name=l186 lab=bn}
+T {refresh 150 fF} 920 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1320 0 0 {name=T1PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1290 0 1 {name=l187 lab=ap}
+C {lab_pin.sym} 1260 1320 0 0 {name=l188 lab=phi2}
+C {lab_pin.sym} 1300 1350 0 1 {name=l189 lab=outp}
+C {lab_pin.sym} 1300 1320 0 1 {name=l190 lab=vss}
+T {small charge injection} 1240 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1320 0 0 {name=T1PP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1350 0 1 {name=l191 lab=ap}
+C {lab_pin.sym} 1580 1320 0 0 {name=l192 lab=phi2b}
+C {lab_pin.sym} 1620 1290 0 1 {name=l193 lab=outp}
+C {lab_pin.sym} 1620 1320 0 1 {name=l194 lab=vdd}
+T {small charge injection} 1560 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1320 0 0 {name=T1NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1290 0 1 {name=l195 lab=an}
+C {lab_pin.sym} 1900 1320 0 0 {name=l196 lab=phi2}
+C {lab_pin.sym} 1940 1350 0 1 {name=l197 lab=outn}
+C {lab_pin.sym} 1940 1320 0 1 {name=l198 lab=vss}
+T {small charge injection} 1880 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1320 0 0 {name=T1NP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 1350 0 1 {name=l199 lab=an}
+C {lab_pin.sym} 2220 1320 0 0 {name=l200 lab=phi2b}
+C {lab_pin.sym} 2260 1290 0 1 {name=l201 lab=outn}
+C {lab_pin.sym} 2260 1320 0 1 {name=l202 lab=vdd}
+T {small charge injection} 2200 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=T2PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 1 {name=l203 lab=ap}
+C {lab_pin.sym} -20 1540 0 0 {name=l204 lab=phi1e}
+C {lab_pin.sym} 20 1570 0 1 {name=l205 lab=vcm}
+C {lab_pin.sym} 20 1540 0 1 {name=l206 lab=vss}
+T {small charge injection} -40 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1540 0 0 {name=T2PP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1570 0 1 {name=l207 lab=ap}
+C {lab_pin.sym} 300 1540 0 0 {name=l208 lab=phi1eb}
+C {lab_pin.sym} 340 1510 0 1 {name=l209 lab=vcm}
+C {lab_pin.sym} 340 1540 0 1 {name=l210 lab=vdd}
+T {small charge injection} 280 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1540 0 0 {name=T2NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1510 0 1 {name=l211 lab=an}
+C {lab_pin.sym} 620 1540 0 0 {name=l212 lab=phi1e}
+C {lab_pin.sym} 660 1570 0 1 {name=l213 lab=vcm}
+C {lab_pin.sym} 660 1540 0 1 {name=l214 lab=vss}
+T {small charge injection} 600 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1540 0 0 {name=T2NP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1570 0 1 {name=l215 lab=an}
+C {lab_pin.sym} 940 1540 0 0 {name=l216 lab=phi1eb}
+C {lab_pin.sym} 980 1510 0 1 {name=l217 lab=vcm}
+C {lab_pin.sym} 980 1540 0 1 {name=l218 lab=vdd}
+T {small charge injection} 920 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1540 0 0 {name=T3PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1510 0 1 {name=l219 lab=bp}
+C {lab_pin.sym} 1260 1540 0 0 {name=l220 lab=phi2}
+C {lab_pin.sym} 1300 1570 0 1 {name=l221 lab=cmc}
+C {lab_pin.sym} 1300 1540 0 1 {name=l222 lab=vss}
+T {small charge injection} 1240 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1540 0 0 {name=T3PP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1570 0 1 {name=l223 lab=bp}
+C {lab_pin.sym} 1580 1540 0 0 {name=l224 lab=phi2b}
+C {lab_pin.sym} 1620 1510 0 1 {name=l225 lab=cmc}
+C {lab_pin.sym} 1620 1540 0 1 {name=l226 lab=vdd}
+T {small charge injection} 1560 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1540 0 0 {name=T3NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1510 0 1 {name=l227 lab=bn}
+C {lab_pin.sym} 1900 1540 0 0 {name=l228 lab=phi2}
+C {lab_pin.sym} 1940 1570 0 1 {name=l229 lab=cmc}
+C {lab_pin.sym} 1940 1540 0 1 {name=l230 lab=vss}
+T {small charge injection} 1880 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1540 0 0 {name=T3NP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 1570 0 1 {name=l231 lab=bn}
+C {lab_pin.sym} 2220 1540 0 0 {name=l232 lab=phi2b}
+C {lab_pin.sym} 2260 1510 0 1 {name=l233 lab=cmc}
+C {lab_pin.sym} 2260 1540 0 1 {name=l234 lab=vdd}
+T {small charge injection} 2200 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=T4PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l235 lab=bp}
+C {lab_pin.sym} -20 1760 0 0 {name=l236 lab=phi1e}
+C {lab_pin.sym} 20 1790 0 1 {name=l237 lab=pb}
+C {lab_pin.sym} 20 1760 0 1 {name=l238 lab=vss}
+T {small charge injection} -40 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1760 0 0 {name=T4PP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1790 0 1 {name=l239 lab=bp}
+C {lab_pin.sym} 300 1760 0 0 {name=l240 lab=phi1eb}
+C {lab_pin.sym} 340 1730 0 1 {name=l241 lab=pb}
+C {lab_pin.sym} 340 1760 0 1 {name=l242 lab=vdd}
+T {small charge injection} 280 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1760 0 0 {name=T4NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1730 0 1 {name=l243 lab=bn}
+C {lab_pin.sym} 620 1760 0 0 {name=l244 lab=phi1e}
+C {lab_pin.sym} 660 1790 0 1 {name=l245 lab=pb}
+C {lab_pin.sym} 660 1760 0 1 {name=l246 lab=vss}
+T {small charge injection} 600 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1760 0 0 {name=T4NP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1790 0 1 {name=l247 lab=bn}
+C {lab_pin.sym} 940 1760 0 0 {name=l248 lab=phi1eb}
+C {lab_pin.sym} 980 1730 0 1 {name=l249 lab=pb}
+C {lab_pin.sym} 980 1760 0 1 {name=l250 lab=vdd}
+T {small charge injection} 920 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1760 0 0 {name=MPI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1790 0 1 {name=l251 lab=phi1eb}
+C {lab_pin.sym} 1260 1760 0 0 {name=l252 lab=phi1e}
+C {lab_pin.sym} 1300 1730 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 1300 1760 0 1 {name=l254 lab=vdd}
+T {drives 4 TG gates} 1240 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1760 0 0 {name=MNI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1730 0 1 {name=l255 lab=phi1eb}
+C {lab_pin.sym} 1580 1760 0 0 {name=l256 lab=phi1e}
+C {lab_pin.sym} 1620 1790 0 1 {name=l257 lab=vss}
+C {lab_pin.sym} 1620 1760 0 1 {name=l258 lab=vss}
+T {drives 4 TG gates} 1560 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1760 0 0 {name=MPI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 1790 0 1 {name=l259 lab=phi2b}
+C {lab_pin.sym} 1900 1760 0 0 {name=l260 lab=phi2}
+C {lab_pin.sym} 1940 1730 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 1940 1760 0 1 {name=l262 lab=vdd}
+T {drives 5 TG gates} 1880 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1760 0 0 {name=MNI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1730 0 1 {name=l263 lab=phi2b}
+C {lab_pin.sym} 2220 1760 0 0 {name=l264 lab=phi2}
+C {lab_pin.sym} 2260 1790 0 1 {name=l265 lab=vss}
+C {lab_pin.sym} 2260 1760 0 1 {name=l266 lab=vss}
+T {drives 5 TG gates} 2200 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=CW_o1a model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 1950 0 1 {name=l267 lab=o1a}
+C {lab_pin.sym} 0 2010 0 1 {name=l268 lab=vss}
+T {wire estimate} -40 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 320 1980 0 0 {name=CW_o1b model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 320 1950 0 1 {name=l269 lab=o1b}
+C {lab_pin.sym} 320 2010 0 1 {name=l270 lab=vss}
+T {wire estimate} 280 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1980 0 0 {name=CW_outp model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 640 1950 0 1 {name=l271 lab=outp}
+C {lab_pin.sym} 640 2010 0 1 {name=l272 lab=vss}
+T {wire estimate} 600 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 1980 0 0 {name=CW_outn model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 960 1950 0 1 {name=l273 lab=outn}
+C {lab_pin.sym} 960 2010 0 1 {name=l274 lab=vss}
+T {wire estimate} 920 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 1980 0 0 {name=CW_cmc model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1280 1950 0 1 {name=l275 lab=cmc}
+C {lab_pin.sym} 1280 2010 0 1 {name=l276 lab=vss}
+T {wire estimate} 1240 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1980 0 0 {name=CW_ncm model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1600 1950 0 1 {name=l277 lab=ncm}
+C {lab_pin.sym} 1600 2010 0 1 {name=l278 lab=vss}
+T {wire estimate} 1560 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1920 1980 0 0 {name=CW_fa model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1920 1950 0 1 {name=l279 lab=fa}
+C {lab_pin.sym} 1920 2010 0 1 {name=l280 lab=vss}
+T {wire estimate} 1880 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2240 1980 0 0 {name=CW_fb model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2240 1950 0 1 {name=l281 lab=fb}
+C {lab_pin.sym} 2240 2010 0 1 {name=l282 lab=vss}
+T {wire estimate} 2200 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=CW_tail model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 2170 0 1 {name=l283 lab=tail}
+C {lab_pin.sym} 0 2230 0 1 {name=l284 lab=vss}
+T {wire estimate} -40 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 320 2200 0 0 {name=CW_vcmi model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 320 2170 0 1 {name=l285 lab=vcmi}
+C {lab_pin.sym} 320 2230 0 1 {name=l286 lab=vss}
+T {wire estimate} 280 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 2200 0 0 {name=CW_cmp model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 640 2170 0 1 {name=l287 lab=cmp}
+C {lab_pin.sym} 640 2230 0 1 {name=l288 lab=vss}
+T {wire estimate} 600 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 2200 0 0 {name=CW_pb model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 960 2170 0 1 {name=l289 lab=pb}
+C {lab_pin.sym} 960 2230 0 1 {name=l290 lab=vss}
+T {wire estimate} 920 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 2200 0 0 {name=CW_phi1eb model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1280 2170 0 1 {name=l291 lab=phi1eb}
+C {lab_pin.sym} 1280 2230 0 1 {name=l292 lab=vss}
+T {wire estimate} 1240 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=CW_phi2b model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 2170 0 1 {name=l293 lab=phi2b}
+C {lab_pin.sym} 1600 2230 0 1 {name=l294 lab=vss}
+T {wire estimate} 1560 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1920 2200 0 0 {name=CW_inp model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1920 2170 0 1 {name=l295 lab=inp}
+C {lab_pin.sym} 1920 2230 0 1 {name=l296 lab=vss}
+T {wire estimate} 1880 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2240 2200 0 0 {name=CW_inn model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2240 2170 0 1 {name=l297 lab=inn}
+C {lab_pin.sym} 2240 2230 0 1 {name=l298 lab=vss}
+T {wire estimate} 2200 2250 0 0 0.2 0.2 {}
