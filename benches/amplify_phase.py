@@ -318,6 +318,7 @@ def deck(settings, title, variants, body, control):
 .include {settings.netlist}
 .include {variants}
 .include {SOURCES}
+.option method=gear reltol=1e-4
 {body}
 .control
 set num_threads=1

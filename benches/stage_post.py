@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import WaveformError, crossings, mean_between, read_table, value_at  # noqa: E402
 
 COLUMNS = ("v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)", "v(topp)", "v(topn)",
-           "v(code0)", "v(code1)", "v(phi2e)", "i(vsupply)")
+           "v(xnext.botp)", "v(xnext.botn)", "v(code0)", "v(code1)", "v(phi2e)", "i(vsupply)")
 INNER = {
     "xp": "v(xdut.xcore.xp)",
     "xn": "v(xdut.xcore.xn)",
@@ -32,12 +32,14 @@ def conversions(table, period, vdd):
     edges = crossings(time, table["v(phi2e)"], vdd / 2, falling=True)
 
     # keep edges whose held value is read inside the run
-    edges = edges[edges + 2 * period <= time[-1]]
+    edges = edges[edges + period <= time[-1]]
     sample = edges - 5 * period
     vin = value_at(time, table["v(vinp)"] - table["v(vinn)"], sample)
     bits = [value_at(time, table[name], edges) > vdd / 2 for name in ("v(code0)", "v(code1)")]
     code = bits[0].astype(int) + 2 * bits[1].astype(int)
-    held = -value_at(time, table["v(topp)"] - table["v(topn)"], edges + 2 * period)
+    # charge held on the next stage's capacitors once its top plates float
+    stored = (table["v(xnext.botp)"] - table["v(topp)"]) - (table["v(xnext.botn)"] - table["v(topn)"])
+    held = value_at(time, stored, edges + period / 4)
     live = value_at(time, table["v(voutp)"] - table["v(voutn)"], edges - 1e-9)
     return {"edge": edges, "vin": vin, "code": code, "held": held, "live": live}
 

@@ -32,10 +32,10 @@ xnext vdd 0 vcm voutp voutn phi2 phi2e topp topn backend_sampler
 
 .control
 set num_threads=1
-save v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(code0) v(code1) v(phi2e) i(vsupply)
+save v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e) i(vsupply)
 tran 0.5n $&tstop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(code0) v(code1) v(phi2e) i(vsupply)
+wrdata startup.dat v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e) i(vsupply)
 .endc
 .end

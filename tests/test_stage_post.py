@@ -50,9 +50,9 @@ def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-
     # the code of conversion n shows from 3T of n to 3T of n + 1
     code_index = np.clip(((slot - 3) // 8).astype(int), 0, count - 1)
     code = np.where(slot >= 3, codes[code_index], 0)
-    # held value of conversion n from 7.5T of n to 3T of n + 1
-    held_index = np.clip(((slot - 7.5) // 8).astype(int), 0, count - 1)
-    held = np.where(slot >= 7.5, residues[held_index], 0.0)
+    # held value of conversion n from 7T of n to 3T of n + 1
+    held_index = np.clip(((slot - 7) // 8).astype(int), 0, count - 1)
+    held = np.where(slot >= 7, residues[held_index], 0.0)
     live = residues[index]
 
     # top-plate gate falls over 0.2 ns at 2T, strobe rises over 0.2 ns from 2T + 0.3 ns
@@ -80,8 +80,10 @@ def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-
         "v(vinn)": 0.6 - vin / 2,
         "v(voutp)": 0.6 + live / 2,
         "v(voutn)": 0.6 - live / 2,
-        "v(topp)": 0.6 - held / 2,
-        "v(topn)": 0.6 + held / 2,
+        "v(topp)": 0.6 + (live - held) / 2,
+        "v(topn)": 0.6 - (live - held) / 2,
+        "v(xnext.botp)": 0.6 + live / 2,
+        "v(xnext.botn)": 0.6 - live / 2,
         "v(code0)": VDD * (code % 2),
         "v(code1)": VDD * (code // 2),
         "v(phi2e)": phi2e,
@@ -121,7 +123,7 @@ def test_reconstruction_error_sign():
 
 def test_swapped_sampler_plates_fail():
     table = synthetic_table(LEVELS)
-    table["v(topp)"], table["v(topn)"] = table["v(topn)"], table["v(topp)"]
+    table["v(xnext.botp)"], table["v(xnext.botn)"] = table["v(xnext.botn)"], table["v(xnext.botp)"]
     with pytest.raises(WaveformError, match="slope"):
         run(table)
 

@@ -20,11 +20,11 @@ xhpp botp phi2 vcm vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 xhnn botn phi2b vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 xhpn botn phi2 vcm vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 
-* top plates at vcm until phi2e falls, kept small to limit the read divider
-xsnp topp phi2e vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xspp topp phi2eb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xsnn topn phi2e vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xspn topn phi2eb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* top plates at vcm until phi2e falls
+xsnp topp phi2e vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xspp topp phi2eb vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xsnn topn phi2e vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xspn topn phi2eb vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 
 * 1 pF per side
 xcp topp botp cap_cmim w=25.8e-6 l=25.8e-6 m=1
