@@ -58,10 +58,12 @@ def input_points(sign):
     for index, (start, (_, value, _)) in enumerate(zip(starts, SEQUENCE)):
         change = start - 4
         if value is None:
-            # tone crossing zero at the sampling instant, 2T into the conversion
+            # hold the last level, then a tone crossing zero at the sampling instant, 2T in
+            points.append((f"{{{start - 2}*tm}}", f"{COMMON_MODE + sign * level / 2:.5f}"))
             for step in range(SINE_POINTS + 1):
                 periods = -4 + 8 * step / SINE_POINTS
-                points.append((f"{{{start + 2 + periods}*tm}}", f"{{{COMMON_MODE}+{sign}*{SINE_AMPLITUDE / 2}*sin(6.283185307*{SINE_HZ:.0f}*{periods}*tm)}}"))
+                delay = f"+{EDGE_INPUT}" if step == 0 else ""
+                points.append((f"{{{start + 2 + periods}*tm{delay}}}", f"{{{COMMON_MODE}+{sign}*{SINE_AMPLITUDE / 2}*sin(6.283185307*{SINE_HZ:.0f}*{periods}*tm)}}"))
             level = None
             continue
         if index == 0:

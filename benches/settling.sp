@@ -45,10 +45,10 @@ xnext vdd 0 vcm voutp voutn phi2 phi2e topp topn backend_sampler
 
 .control
 set num_threads=1
-save v(clk) v(voutp) v(voutn)
+save v(clk) v(voutp) v(voutn) v(vinp) v(vinn) v(code0) v(code1) v(phi2e) v(xdut.xp) v(xdut.xn) v(strobe)
 tran 0.5n $&tstop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
-wrdata settling.dat v(clk) v(voutp) v(voutn)
+wrdata settling.dat v(clk) v(voutp) v(voutn) v(vinp) v(vinn) v(code0) v(code1) v(phi2e) v(xdut.xp) v(xdut.xn) v(strobe)
 .endc
 .end

@@ -12,6 +12,12 @@ Operating point of the whole stage
 Simulation time
    A 300 ns stretch of the stage took 400 s of CPU at tt, so a 56-conversion run would have taken over an hour. 70% of the transistors were in the clock generator's 21 flip-flops, and the 0.05 ns maximum step forced over 6,000 time points. The generator now holds one thermometer register and gates it with phi2 (10 flip-flops, 486 transistors instead of 930), and the benches let ngspice choose steps up to 0.5 ns between the clock edges.
 
+Next-stage read
+   The first stage run read the residue from the next stage's top plates after its bottom plates had returned to vcm, and the read values were 10 to 25% off the live output. The bench's 0.5 um top-plate switches could not hold the 1 pF top plates at vcm during phi2, so the top plates followed the residue. The top-plate switches are now 2/4 um and the post script reads the stored charge, bottom minus top plate, a quarter period after phi2e falls, while the top plates float and the bottom plates still follow the output.
+
+Solver tolerance
+   With reltol = 1e-4 a 20 MS/s stage run did not finish within 40 CPU-minutes. The same 300 ns of the stage at the default 1e-3 ran 1.35 times faster and its residues 1 ns before phi2e agreed with the 1e-4 run within 20 uV for the same comparator decisions, so the stage, settling, start-up and comparator benches run at the default tolerance. The loop and noise benches keep 1e-4.
+
 bootstrap_switch
 ----------------
 
@@ -47,3 +53,24 @@ NMOS cascode headroom
 
 PMOS cascode bias
    The PMOS cascode bias came out at 0.27 V because its triode reference device was too weak. That device was widened.
+
+Low DC gain and a weak common-mode loop
+   The first cut reached 64.6 dB at ss_hot, and its output common mode sat at 0.46 V at ss_cold and 0.72 V at ff_cold. The NMOS sinks and cascodes limited the gain, and the second-stage current was set twice, by a replica through the first-stage loop and by the loads' bias, so the SC-CMFB control had to move and its loop gain was only 6 dB. The second stage was cascoded and its current is now set once, through an exact replica whose load-gate voltage is also the SC-CMFB reference. In the amplifier's own closed-loop testbench A0 is now 73.6 dB at ss_hot and up to 82.8 dB at ff_cold, and the SC-CMFB loop gain is about 20 dB.
+
+Narrow-finger replica
+   The one-finger replica had a 26 mV higher threshold than the nine-finger second stage, so the replica current was 45% off. Both now use 2 um fingers.
+
+First-stage short at ss_cold
+   With L = 0.15 um second-stage devices the first-stage outputs sat at 0.61 V at ss_cold, where the short switch's NMOS is off, so the previous residue survived the reset and the output of a 0.3 V step was 376 mV. The second-stage devices and their replica moved to L = 0.25 um, the cascode replica was matched to the cascode's current density, and the short switch moved to L = 0.2 um. The first-stage outputs now sit at 0.44 V at tt and 0.54 V during the reset at ss_cold.
+
+comparator and threshold_ladder
+-------------------------------
+
+Hysteresis from the SR latch
+   The NAND latch loaded the regeneration nodes directly, so their load depended on the stored state and comparator 1 tripped several millivolts off. Two inverters now buffer each side before the NAND latch.
+
+Kickback on the ladder
+   At tt the ±Vref/2 comparators tripped at ±207.5 mV. At reset the input devices return their channel charge and raise the tap common mode by about 4 mV, which the ladder's 11 ns common-mode time constant has not removed by the next strobe. Dummy channel devices on all four gates, driven by a buffered strobe, bring the error to 1.5 mV in that bench. Larger tap capacitors made it worse.
+
+Offset from the reference devices
+   With 8/0.5 um input devices the offset sigma was about 6.7 mV, because at ±Vref/2 the device with the higher gate voltage carries up to twice the weight. The input and reference devices are now 8/1 um.

@@ -29,3 +29,41 @@ def test_stage_levels_cover_every_quarter():
     for low, high in ((-0.4, -0.2), (-0.2, 0.0), (0.0, 0.2), (0.2, 0.4)):
         assert sum(low < level < high for level in levels) >= 10
     assert all(-0.4 < level < 0.4 for level in levels)
+
+
+def pwl_points(text, name, period):
+    """Time and value pairs of one generated PWL source, with its expressions evaluated."""
+    import math
+    import re
+    body = re.search(rf"^{name} .*?pwl\((.*?)\)\s*$", text, flags=re.S | re.M).group(1)
+    tokens = re.findall(r"\{[^}]*\}|\S+", body.replace("\n+", " "))
+    scope = {"tm": period, "sin": math.sin, "vdd": 1.2}
+
+    def number(token):
+        token = token.strip("{}").replace("0.2n", "0.2e-9").replace("0.1n", "0.1e-9")
+        return float(eval(token, {"__builtins__": {}}, scope))
+
+    values = [number(token) for token in tokens]
+    return values[0::2], values[1::2]
+
+
+def test_settling_input_is_held_while_tracked():
+    print("each held level is steady over its tracking window")
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import numpy as np
+    import make_settling
+    period = 6.25e-9
+    with open(os.path.join(ROOT, "benches/settling_input.inc")) as handle:
+        text = handle.read()
+    times_p, values_p = pwl_points(text, "vsrcp", period)
+    times_n, values_n = pwl_points(text, "vsrcn", period)
+    starts, _ = make_settling.conversion_starts()
+    for start, (_, level, _) in zip(starts, make_settling.SEQUENCE):
+        window = np.linspace(start - 2, start + 2.5, 10) * period
+        vin = np.interp(window, times_p, values_p) - np.interp(window, times_n, values_n)
+        if level is None:
+            # the tone crosses zero at the sampling instant with about 25 mV/ns
+            sample = np.interp((start + 2) * period, times_p, values_p) - np.interp((start + 2) * period, times_n, values_n)
+            assert abs(sample) < 2e-3
+        else:
+            assert np.max(np.abs(vin - level)) < 1e-6
