@@ -31,10 +31,10 @@ xnext vdd 0 vcm voutp voutn phi2 phi2e topp topn backend_sampler
 
 .control
 set num_threads=1
-save v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e) i(vsupply) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vcmi) v(xdut.xcore.xdac.top_gate) v(xdut.xcore.strobe) v(xdut.xcore.xamp.tail)
+save v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e) i(vsupply) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vcmi) v(xdut.xcore.xdac.top_gate) v(xdut.strobe) v(xdut.xcore.xamp.tail)
 tran 0.5n $&tstop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e) i(vsupply) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vcmi) v(xdut.xcore.xdac.top_gate) v(xdut.xcore.strobe) v(xdut.xcore.xamp.tail)
+wrdata stage.dat v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e) i(vsupply) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vcmi) v(xdut.xcore.xdac.top_gate) v(xdut.strobe) v(xdut.xcore.xamp.tail)
 .endc
 .end

@@ -17,7 +17,7 @@ INNER = {
     "xn": "v(xdut.xcore.xn)",
     "vcmi": "v(xdut.xcore.vcmi)",
     "top_gate": "v(xdut.xcore.xdac.top_gate)",
-    "strobe": "v(xdut.xcore.strobe)",
+    "strobe": "v(xdut.strobe)",
     "tail": "v(xdut.xcore.xamp.tail)",
 }
 BIAS_CURRENT = 20e-6

@@ -73,7 +73,7 @@ def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-
         "v(xdut.xcore.xn)": vcmi + offsets[index] - 1e-3,
         "v(xdut.xcore.vcmi)": vcmi,
         "v(xdut.xcore.xdac.top_gate)": top_gate,
-        "v(xdut.xcore.strobe)": strobe,
+        "v(xdut.strobe)": strobe,
         "v(xdut.xcore.xamp.tail)": np.full_like(time, VDD - 0.25),
         "time": time,
         "v(vinp)": 0.6 + vin / 2,
