@@ -13,7 +13,7 @@ Simulation time
    A 300 ns stretch of the stage took 400 s of CPU at tt, so a 56-conversion run would have taken over an hour. 70% of the transistors were in the clock generator's 21 flip-flops, and the 0.05 ns maximum step forced over 6,000 time points. The generator now holds one thermometer register and gates it with phi2 (10 flip-flops, 486 transistors instead of 930), and the benches let ngspice choose steps up to 0.5 ns between the clock edges.
 
 Next-stage read
-   The first stage run read the residue from the next stage's top plates after its bottom plates had returned to vcm, and the read values were 10 to 25% off the live output. The bench's 0.5 um top-plate switches could not hold the 1 pF top plates at vcm during phi2, so the top plates followed the residue. The top-plate switches are now 2/4 um and the post script reads the stored charge, bottom minus top plate, a quarter period after phi2e falls, while the top plates float and the bottom plates still follow the output.
+   The first stage run read the residue from the next stage's top plates after its bottom plates had returned to vcm, and the read values were 10 to 25% off the live output. The bench's 0.5 um top-plate switches could not hold the 1 pF top plates at vcm during phi2, so the top plates followed the residue. The post script now reads the stored charge, bottom minus top plate, a quarter period after phi2e falls, while the top plates float and the bottom plates still follow the output. Even with 2/4 um top-plate switches the held residue stayed 0.12% below the live output at tt (held against live up to 322 uV), because the switches' 3.7 kohm left the top plates short of vcm at phi2e. The bench sampler's track and top-plate switches are now 8/16 um, behind their own clock buffers.
 
 Solver tolerance
    With reltol = 1e-4 a 20 MS/s stage run did not finish within 40 CPU-minutes. The same 300 ns of the stage at the default 1e-3 ran 1.35 times faster and its residues 1 ns before phi2e agreed with the 1e-4 run within 20 uV for the same comparator decisions, so the stage, settling, start-up and comparator benches run at the default tolerance. The loop and noise benches keep 1e-4.
@@ -74,3 +74,7 @@ Kickback on the ladder
 
 Offset from the reference devices
    With 8/0.5 um input devices the offset sigma was about 6.7 mV, because at ±Vref/2 the device with the higher gate voltage carries up to twice the weight. The input and reference devices are now 8/1 um.
+
+Threshold moved by the pin network
+   Driven through the real pin network, the +Vref/2 comparator tripped at +221.7 mV at tt. When the shared tail fell at the strobe edge it pulled vinp down 39 mV and vinn 17 mV through the input devices' gate capacitance, and the 100 ohm pins recovered only after the decision. With one shared tail the pair at 0.7 V has far more transconductance than the pair at 0.5 V, so the pins' common-mode step against the taps moved the trip point about 1 mV per mV. Each pair now has its own tail, a strobe switch above a current sink, with both sinks mirrored from one bias, so the two pairs keep equal transconductance. The trip error in the comparator bench is now +2.7 mV at tt and +3.7 mV at ss_cold. Split tails with plain switches cut the sensitivity only to 0.37 mV per mV, and a sink shared by both tails pulled the bias node down at the strobe edge and slowed the decision to 2.8 ns.
+
