@@ -43,6 +43,15 @@ xcmp2 vdd 0 strobe vinp vinn taph tapl cmp2 comparator
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(strobe) v(cmp2) v(taph) v(tapl)
+
+* show once that the kit computed junction areas
+op
+let junction_as = @n.xcmp2.xm1.nsg13_lv_nmos[as]
+let junction_ad = @n.xcmp2.xm1.nsg13_lv_nmos[ad]
+let junction_ps = @n.xcmp2.xm1.nsg13_lv_nmos[ps]
+let junction_pd = @n.xcmp2.xm1.nsg13_lv_nmos[pd]
+echo "junction areas of xcmp2.xm1: as $&junction_as ad $&junction_ad ps $&junction_ps pd $&junction_pd"
+
 tran 0.5n $&tstop 0 0.5n
 set wr_singlescale
 set wr_vecnames
