@@ -18,6 +18,12 @@ Next-stage read
 Solver tolerance
    With reltol = 1e-4 a 20 MS/s stage run did not finish within 40 CPU-minutes. The same 300 ns of the stage at the default 1e-3 ran 1.35 times faster and its residues 1 ns before phi2e agreed with the 1e-4 run within 20 uV for the same comparator decisions, so the stage, settling, start-up and comparator benches run at the default tolerance. The loop and noise benches keep 1e-4.
 
+Settling input
+   In the settling bench a -0.298 V residue after a +0.298 V one came out as -0.329 V and stayed there through the stretched amplify phase, which looked like memory in the reset. The input itself was wrong: the generated PWL ran straight from that conversion's level to the first point of the following tone, so the input drifted by 15 mV before the sampling instant. The generator now holds the last level until the tone starts, and a test checks that every held level is steady over its tracking window.
+
+Corner rows not run
+   The first whole sign-off ran the stage at tt only and left the corner rows of the stage, settling and start-up benches unmeasured. Those rows vary the supply, and signoff reads the supply ports of every cell in the bench from its schematic, which clockgen lacked. clockgen's synthesised netlist now serves as its schematic too.
+
 bootstrap_switch
 ----------------
 
