@@ -50,7 +50,7 @@ check: test
 	@cat signoff/pending
 
 stage: all
-	signoff sim $(CONFIG) stage --corner tt
+	signoff sim $(CONFIG) stage --corner tt --samples 0
 
 signoff: all
 	signoff run $(CONFIG)

@@ -18,13 +18,22 @@ The stage computes `vout = 2 vin - (q - 1.5) Vref`, where q is the number of com
 
 ## Results
 
-Every figure below comes from a schematic netlist with estimated wire loads, run by `signoff` on the configuration signoff/mobshift.toml. The amplifier has no layout yet, so nothing here is from an extracted layout.
+Every figure below comes from the whole sign-off run `signoff run signoff/mobshift.toml` on schematic netlists with estimated wire loads. The amplifier has no layout yet, so no figure comes from an extracted layout. Worst means the worst value over the corners and rates that the row names.
 
-| figure | limit | value | run |
-|---|---|---|---|
-| reconstruction error, stage.error_mv | ≤ 1.56 mV | see below | stage bench, tt, 20 and 5 MS/s, schematic |
+RESULTS_TABLE
 
-The rows that are not met yet, and the parts that are not built, are listed in signoff/pending, which CI prints.
+Rows that are not met yet, and the parts of the specification that are not built, are listed in signoff/pending, which CI prints. The noise figure is an estimate from kT/C plus .noise of the amplify-phase loop, because ngspice has no periodic noise analysis.
+
+## Benches
+
+| bench | what it runs | figures |
+|---|---|---|
+| stage | the whole stage, 56 conversions of held levels in a shuffled order (4 warm-up), next stage as a real bottom-plate sampler on phi2 and phi2e | stage.error_mv, stage.deviation_uv, stage.supply_mw, stage.held_live_uv, stage.sum_cm_mv, stage.strobe_lag_ps |
+| settling | the whole stage with three stretched amplify phases: +0.298 V after -0.298 V, the reverse, and a 10 MHz full-scale tone sampled at its zero crossing; thresholds moved ±50 mV by the bench so that 0.3 V residues occur | settling.error_uv |
+| loop | the amplify phase in transient, floating nodes held through 1 Gohm, then Tian's method on the differential loop and on each common-mode loop with the other closed | loop.phase_margin_deg, loop.cm_phase_margin_deg, loop.op_error_mv |
+| noise | kT/C of the sampling network from the netlist's capacitors plus .noise of the amplify-phase loop, with each device's share | noise.input_uv |
+| comparator | three comparators on one ladder, inputs through 100 ohm, the bootstrap switches and Cs, strobe from the DAC switch cell, a slow ramp through +Vref/2 | comparator.offset_mv |
+| startup | supply ramp from 0 V with the clock running and a fixed input | startup.conversions |
 
 ## Ports
 
