@@ -15,6 +15,9 @@ Simulation time
 Next-stage read
    The first stage run read the residue from the next stage's top plates after its bottom plates had returned to vcm, and the read values were 10 to 25% off the live output. The bench's 0.5 um top-plate switches could not hold the 1 pF top plates at vcm during phi2, so the top plates followed the residue. The post script now reads the stored charge, bottom minus top plate, a quarter period after phi2e falls, while the top plates float and the bottom plates still follow the output. Even with 2/4 um top-plate switches the held residue stayed 0.12% below the live output at tt (held against live up to 322 uV), because the switches' 3.7 kohm left the top plates short of vcm at phi2e. The bench sampler's track and top-plate switches are now 8/16 um, behind their own clock buffers.
 
+Next-stage read at ss_cold (open)
+   At ss_cold the residue held by the bench's next-stage sampler was up to 44 mV off the stage's output, while the output 1 ns before phi2e was within 0.53 mV of the ideal residue at every conversion. The sampler resets its top plates to vcm = 0.6 V through transmission gates, and at 1.08 V and -40 C neither device of a gate at mid-rail conducts well, so the top plates do not return to vcm within phi2. The fix is to reset the top plates to the next stage's own input common mode (about 0.35 V, as in this stage) through NMOS switches. It is not made yet, so the stage rows read from the held value stand open at ss_cold.
+
 Solver tolerance
    With reltol = 1e-4 a 20 MS/s stage run did not finish within 40 CPU-minutes. The same 300 ns of the stage at the default 1e-3 ran 1.35 times faster and its residues 1 ns before phi2e agreed with the 1e-4 run within 20 uV for the same comparator decisions, so the stage, settling, start-up and comparator benches run at the default tolerance. The loop and noise benches keep 1e-4.
 
