@@ -33,7 +33,7 @@ First review
      - medium
      - Cf stores VCM - VCMI in phi1e (summing plate at VCMI, output plate at VCM).
      - stage bench prints the summing-node common mode at the end of phi2 against VCMI and the tail's source-drain voltage. The project row summing_common_mode holds the first within ±10 mV at ss_cold and ss_hot.
-     - built; 58 to 80 mV, listed in signoff/pending
+     - built; 58 and 66 mV, listed in signoff/pending
    * - R4
      - Holding the residue on the edge that opens the DAC switches captures their charge injection, about 1 mV at the input.
      - medium
