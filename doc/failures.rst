@@ -18,6 +18,9 @@ Next-stage read
 Next-stage read at ss_cold (open)
    At ss_cold the residue held by the bench's next-stage sampler was up to 44 mV off the stage's output, while the output 1 ns before phi2e was within 0.53 mV of the ideal residue at every conversion. The sampler resets its top plates to vcm = 0.6 V through transmission gates, and at 1.08 V and -40 C neither device of a gate at mid-rail conducts well, so the top plates do not return to vcm within phi2. The fix is to reset the top plates to the next stage's own input common mode (about 0.35 V, as in this stage) through NMOS switches. It is not made yet, so the stage rows read from the held value stand open at ss_cold.
 
+Mismatch samples stop (open)
+   Two of the five fixed-seed mismatch samples of the stage bench stop with "timestep too small", sample 1 at 1.42 us on node vrefp and sample 3 at 2.87 us on node clk. The nominal runs and the other three samples finish. The cause is not traced yet.
+
 Solver tolerance
    With reltol = 1e-4 a 20 MS/s stage run did not finish within 40 CPU-minutes. The same 300 ns of the stage at the default 1e-3 ran 1.35 times faster and its residues 1 ns before phi2e agreed with the 1e-4 run within 20 uV for the same comparator decisions, so the stage, settling, start-up and comparator benches run at the default tolerance. The loop and noise benches keep 1e-4.
 

@@ -25,21 +25,21 @@ Every figure below comes from the whole sign-off run `signoff run signoff/mobshi
 | conversion_typical | stage.error_mv | ≤ 1.56 mV | 0.498 mV | tt, 5 MS/s (0.494 mV at 20 MS/s) | met |
 | conversion | stage.error_mv | ≤ 1.56 mV | 25.0 mV | ss_cold, 20 MS/s; at most 0.634 mV at the seven other points | open: the bench's next-stage sampler fails at ss_cold |
 | residue_deviation | stage.deviation_uv | ≤ 390 µV | 22.0 mV | ss_cold, 20 MS/s; at most 241 µV at the seven other points | open: same sampler fault |
-| residue_deviation_mismatch | stage.deviation_uv | ≤ 390 µV, 5 samples | MISMATCH_DEV | tt, 20 MS/s | MISMATCH_STATUS |
+| residue_deviation_mismatch | stage.deviation_uv | ≤ 390 µV, 5 samples | 61 µV in the three samples that ran | tt, 20 MS/s | open: samples 1 and 3 stop with timestep too small |
 | settling_error | settling.error_uv | ≤ 200 µV | 439 µV | ss_cold; 167 µV at ss_hot, 13 µV at tt | open |
 | phase_margin | loop.phase_margin_deg | ≥ 55° | 57.2° | ff_cold, 5 MS/s | met |
 | cm_phase_margin | loop.cm_phase_margin_deg | ≥ 45° | 75.1° | ff_cold, 5 MS/s | met |
-| comparator_offset | comparator.offset_mv, sigma of 30 | ≤ 8 mV | OFFSET_SIGMA | tt | OFFSET_STATUS |
-| input_noise | noise.input_uv | ≤ 150 µV | 146.8 µV | ss_hot, 20 MS/s | met (estimate) |
+| comparator_offset | comparator.offset_mv, sigma of 30 | ≤ 8 mV | 2.95 mV | tt | met |
+| input_noise | noise.input_uv | ≤ 150 µV | 146.8 µV | ss_hot, 20 MS/s | met, as an estimate |
 | power_20msps | stage.supply_mw | ≤ 4 mW | 2.53 mW | tt | met |
 | power_5msps | stage.supply_mw | ≤ 1.3 mW | 0.564 mW | tt | met |
-| startup | startup.conversions | ≤ 10 | STARTUP_VALUE | | STARTUP_STATUS |
+| startup | startup.conversions | ≤ 10 | 2 | ss_cold, 20 MS/s | met |
 | model_agreement | model.agreement_uv | ≤ 150 µV | | | open: no model yet |
 | comparator_threshold (project) | comparator.offset_mv | ±5 mV | 5.56 mV | ff_cold; 2.7 mV at tt | open |
 | held_residue (project) | stage.held_live_uv | ≤ 100 µV | 183 µV | ss_hot; 58 µV at tt | open |
 | summing_common_mode (project) | stage.sum_cm_mv | ±10 mV | 66 mV | ss_hot, 20 MS/s; 58 mV at ss_cold | open |
 | strobe_after_top_plates (project) | stage.strobe_lag_ps | ≥ 0 ps | 141 ps | ff_cold, 20 MS/s | met |
-| loop_operating_point (project) | loop.op_error_mv | ≤ 5 mV | 0.57 mV | ss_cold, 20 MS/s | met |
+| loop_operating_point (project) | loop.op_error_mv | ≤ 5 mV | 0.566 mV | ss_cold, 20 MS/s | met |
 
 Rows that are not met yet, and the parts of the specification that are not built, are listed in signoff/pending, which CI prints. The noise figure is an estimate from kT/C plus .noise of the amplify-phase loop, because ngspice has no periodic noise analysis.
 
