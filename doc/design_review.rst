@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, against the requirements alone, by working concrete cases through it at the worst corner. Each fault below was shown with a failing case and the plan was changed. No limit was eased. The status column says what exists in the project today.
+The plan was reviewed before any circuit was drawn, against the requirements alone, by working concrete cases through it at the worst corner. Each fault below was shown with a failing case and the plan was changed. No limit was eased. The status column says what exists in the project today. Its figures come from the whole sign-off run of signoff/mobshift.toml on schematic netlists, at the worst corner of each row.
 
 First review
 ------------

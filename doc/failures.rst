@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Entries are grouped by block and kept in the order they were met.
+Each entry gives what failed, its cause and the fix. Entries are grouped by block and kept in the order they were met. Every figure here is from schematic netlists. Figures under Stage and the comparator's pin-network entry come from the project's own benches at the corner named. The other block entries come from each cell's own scratch testbench at the corner named, which is not committed.
 
 Stage
 -----
