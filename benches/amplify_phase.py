@@ -300,7 +300,10 @@ def holds(values):
 
 
 def start_servo():
-    """DC servos that put the outputs at vcm with no differential, to start cmc near its steady value."""
+    """DC servos that put the outputs at vcm with no differential, to start cmc near its steady value.
+
+    The cmc servo works through 1 Mohm, because the SC-CMFB switches leak about a nanoampere at 105 C.
+    """
     return """
 * start-up servos through 1 Gohm
 bstart_xp start_xp 0 v=v(vcmi)+(v(outp)-v(outn))
@@ -308,7 +311,7 @@ bstart_xn start_xn 0 v=v(vcmi)-(v(outp)-v(outn))
 bstart_cmc start_cmc 0 v=0.6+100*((v(outp)+v(outn))/2-v(vcm))
 rstart_xp xp start_xp 1g noisy=0
 rstart_xn xn start_xn 1g noisy=0
-rstart_cmc cmc start_cmc 1g noisy=0
+rstart_cmc cmc start_cmc 1meg noisy=0
 """
 
 

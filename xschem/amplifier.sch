@@ -218,27 +218,27 @@ C {lab_pin.sym} 620 880 0 0 {name=l130 lab=pb}
 C {lab_pin.sym} 660 850 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 660 880 0 1 {name=l132 lab=vdd}
 T {source 120 uA} 600 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 880 0 0 {name=TON l=0.2u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 880 0 0 {name=TON l=0.2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 850 0 1 {name=l133 lab=o1a}
 C {lab_pin.sym} 940 880 0 0 {name=l134 lab=phi2b}
 C {lab_pin.sym} 980 910 0 1 {name=l135 lab=o1b}
 C {lab_pin.sym} 980 880 0 1 {name=l136 lab=vss}
 T {low Vth length for 1.08 V} 920 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 880 0 0 {name=TOP l=0.2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 880 0 0 {name=TOP l=0.2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 910 0 1 {name=l137 lab=o1a}
-C {lab_pin.sym} 1260 880 0 0 {name=l138 lab=phi2}
+C {lab_pin.sym} 1260 880 0 0 {name=l138 lab=phi2d}
 C {lab_pin.sym} 1300 850 0 1 {name=l139 lab=o1b}
 C {lab_pin.sym} 1300 880 0 1 {name=l140 lab=vdd}
 T {low Vth length for 1.08 V} 1240 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 880 0 0 {name=TSN l=0.13u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 880 0 0 {name=TSN l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 850 0 1 {name=l141 lab=outp}
 C {lab_pin.sym} 1580 880 0 0 {name=l142 lab=phi2b}
 C {lab_pin.sym} 1620 910 0 1 {name=l143 lab=outn}
 C {lab_pin.sym} 1620 880 0 1 {name=l144 lab=vss}
 T {clears residue at ss 1.08 V} 1560 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 880 0 0 {name=TSP l=0.13u w=60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 880 0 0 {name=TSP l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 910 0 1 {name=l145 lab=outp}
-C {lab_pin.sym} 1900 880 0 0 {name=l146 lab=phi2}
+C {lab_pin.sym} 1900 880 0 0 {name=l146 lab=phi2d}
 C {lab_pin.sym} 1940 850 0 1 {name=l147 lab=outn}
 C {lab_pin.sym} 1940 880 0 1 {name=l148 lab=vdd}
 T {clears residue at ss 1.08 V} 1880 930 0 0 0.2 0.2 {}
@@ -332,11 +332,11 @@ C {lab_pin.sym} 1580 1320 0 0 {name=l206 lab=cmc}
 C {lab_pin.sym} 1620 1290 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} 1620 1320 0 1 {name=l208 lab=vdd}
 T {load 340 uA short L for small cmc cap} 1560 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 1320 0 0 {name=RZA w=2e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 1320 0 0 {name=RZA w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1290 0 1 {name=l209 lab=o1a}
 C {lab_pin.sym} 1920 1350 0 1 {name=l210 lab=za}
 T {zero near p2} 1880 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 1320 0 0 {name=RZB w=2e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 1320 0 0 {name=RZB w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 1290 0 1 {name=l211 lab=o1b}
 C {lab_pin.sym} 2240 1350 0 1 {name=l212 lab=zb}
 T {zero near p2} 2200 1370 0 0 0.2 0.2 {}
@@ -364,114 +364,114 @@ C {sg13g2_pr/cap_cmim.sym} 1600 1540 0 0 {name=CRN model=cap_cmim w=12e-6 l=12e-
 C {lab_pin.sym} 1600 1510 0 1 {name=l223 lab=an}
 C {lab_pin.sym} 1600 1570 0 1 {name=l224 lab=bn}
 T {refresh 220 fF} 1560 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1540 0 0 {name=T1PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1540 0 0 {name=T1PN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1510 0 1 {name=l225 lab=ap}
-C {lab_pin.sym} 1900 1540 0 0 {name=l226 lab=phi2}
+C {lab_pin.sym} 1900 1540 0 0 {name=l226 lab=phi2d}
 C {lab_pin.sym} 1940 1570 0 1 {name=l227 lab=outp}
 C {lab_pin.sym} 1940 1540 0 1 {name=l228 lab=vss}
-T {small charge injection} 1880 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1540 0 0 {name=T1PP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 1880 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1540 0 0 {name=T1PP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1570 0 1 {name=l229 lab=ap}
 C {lab_pin.sym} 2220 1540 0 0 {name=l230 lab=phi2b}
 C {lab_pin.sym} 2260 1510 0 1 {name=l231 lab=outp}
 C {lab_pin.sym} 2260 1540 0 1 {name=l232 lab=vdd}
-T {small charge injection} 2200 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=T1NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 2200 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=T1NN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l233 lab=an}
-C {lab_pin.sym} -20 1760 0 0 {name=l234 lab=phi2}
+C {lab_pin.sym} -20 1760 0 0 {name=l234 lab=phi2d}
 C {lab_pin.sym} 20 1790 0 1 {name=l235 lab=outn}
 C {lab_pin.sym} 20 1760 0 1 {name=l236 lab=vss}
-T {small charge injection} -40 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1760 0 0 {name=T1NP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} -40 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1760 0 0 {name=T1NP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1790 0 1 {name=l237 lab=an}
 C {lab_pin.sym} 300 1760 0 0 {name=l238 lab=phi2b}
 C {lab_pin.sym} 340 1730 0 1 {name=l239 lab=outn}
 C {lab_pin.sym} 340 1760 0 1 {name=l240 lab=vdd}
-T {small charge injection} 280 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1760 0 0 {name=T2PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 280 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1760 0 0 {name=T2PN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1730 0 1 {name=l241 lab=ap}
-C {lab_pin.sym} 620 1760 0 0 {name=l242 lab=phi1e}
+C {lab_pin.sym} 620 1760 0 0 {name=l242 lab=phi1ed}
 C {lab_pin.sym} 660 1790 0 1 {name=l243 lab=vcm}
 C {lab_pin.sym} 660 1760 0 1 {name=l244 lab=vss}
-T {small charge injection} 600 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1760 0 0 {name=T2PP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 600 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1760 0 0 {name=T2PP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1790 0 1 {name=l245 lab=ap}
 C {lab_pin.sym} 940 1760 0 0 {name=l246 lab=phi1eb}
 C {lab_pin.sym} 980 1730 0 1 {name=l247 lab=vcm}
 C {lab_pin.sym} 980 1760 0 1 {name=l248 lab=vdd}
-T {small charge injection} 920 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1760 0 0 {name=T2NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 920 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1760 0 0 {name=T2NN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1730 0 1 {name=l249 lab=an}
-C {lab_pin.sym} 1260 1760 0 0 {name=l250 lab=phi1e}
+C {lab_pin.sym} 1260 1760 0 0 {name=l250 lab=phi1ed}
 C {lab_pin.sym} 1300 1790 0 1 {name=l251 lab=vcm}
 C {lab_pin.sym} 1300 1760 0 1 {name=l252 lab=vss}
-T {small charge injection} 1240 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1760 0 0 {name=T2NP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 1240 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1760 0 0 {name=T2NP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1790 0 1 {name=l253 lab=an}
 C {lab_pin.sym} 1580 1760 0 0 {name=l254 lab=phi1eb}
 C {lab_pin.sym} 1620 1730 0 1 {name=l255 lab=vcm}
 C {lab_pin.sym} 1620 1760 0 1 {name=l256 lab=vdd}
-T {small charge injection} 1560 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1760 0 0 {name=T3PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 1560 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1760 0 0 {name=T3PN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1730 0 1 {name=l257 lab=bp}
-C {lab_pin.sym} 1900 1760 0 0 {name=l258 lab=phi2}
+C {lab_pin.sym} 1900 1760 0 0 {name=l258 lab=phi2d}
 C {lab_pin.sym} 1940 1790 0 1 {name=l259 lab=cmc}
 C {lab_pin.sym} 1940 1760 0 1 {name=l260 lab=vss}
-T {small charge injection} 1880 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1760 0 0 {name=T3PP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 1880 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1760 0 0 {name=T3PP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1790 0 1 {name=l261 lab=bp}
 C {lab_pin.sym} 2220 1760 0 0 {name=l262 lab=phi2b}
 C {lab_pin.sym} 2260 1730 0 1 {name=l263 lab=cmc}
 C {lab_pin.sym} 2260 1760 0 1 {name=l264 lab=vdd}
-T {small charge injection} 2200 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=T3NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 2200 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=T3NN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l265 lab=bn}
-C {lab_pin.sym} -20 1980 0 0 {name=l266 lab=phi2}
+C {lab_pin.sym} -20 1980 0 0 {name=l266 lab=phi2d}
 C {lab_pin.sym} 20 2010 0 1 {name=l267 lab=cmc}
 C {lab_pin.sym} 20 1980 0 1 {name=l268 lab=vss}
-T {small charge injection} -40 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1980 0 0 {name=T3NP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} -40 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1980 0 0 {name=T3NP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2010 0 1 {name=l269 lab=bn}
 C {lab_pin.sym} 300 1980 0 0 {name=l270 lab=phi2b}
 C {lab_pin.sym} 340 1950 0 1 {name=l271 lab=cmc}
 C {lab_pin.sym} 340 1980 0 1 {name=l272 lab=vdd}
-T {small charge injection} 280 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1980 0 0 {name=T4PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 280 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1980 0 0 {name=T4PN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1950 0 1 {name=l273 lab=bp}
-C {lab_pin.sym} 620 1980 0 0 {name=l274 lab=phi1e}
+C {lab_pin.sym} 620 1980 0 0 {name=l274 lab=phi1ed}
 C {lab_pin.sym} 660 2010 0 1 {name=l275 lab=cmp}
 C {lab_pin.sym} 660 1980 0 1 {name=l276 lab=vss}
-T {small charge injection} 600 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1980 0 0 {name=T4PP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 600 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1980 0 0 {name=T4PP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2010 0 1 {name=l277 lab=bp}
 C {lab_pin.sym} 940 1980 0 0 {name=l278 lab=phi1eb}
 C {lab_pin.sym} 980 1950 0 1 {name=l279 lab=cmp}
 C {lab_pin.sym} 980 1980 0 1 {name=l280 lab=vdd}
-T {small charge injection} 920 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1980 0 0 {name=T4NN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 920 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1980 0 0 {name=T4NN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1950 0 1 {name=l281 lab=bn}
-C {lab_pin.sym} 1260 1980 0 0 {name=l282 lab=phi1e}
+C {lab_pin.sym} 1260 1980 0 0 {name=l282 lab=phi1ed}
 C {lab_pin.sym} 1300 2010 0 1 {name=l283 lab=cmp}
 C {lab_pin.sym} 1300 1980 0 1 {name=l284 lab=vss}
-T {small charge injection} 1240 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1980 0 0 {name=T4NP l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mid-rail Ron at ss_cold} 1240 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1980 0 0 {name=T4NP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 2010 0 1 {name=l285 lab=bn}
 C {lab_pin.sym} 1580 1980 0 0 {name=l286 lab=phi1eb}
 C {lab_pin.sym} 1620 1950 0 1 {name=l287 lab=cmp}
 C {lab_pin.sym} 1620 1980 0 1 {name=l288 lab=vdd}
-T {small charge injection} 1560 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1980 0 0 {name=MPI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 2010 0 1 {name=l289 lab=phi1eb}
+T {mid-rail Ron at ss_cold} 1560 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1980 0 0 {name=MPI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 2010 0 1 {name=l289 lab=phi1ei}
 C {lab_pin.sym} 1900 1980 0 0 {name=l290 lab=phi1e}
 C {lab_pin.sym} 1940 1950 0 1 {name=l291 lab=vdd}
 C {lab_pin.sym} 1940 1980 0 1 {name=l292 lab=vdd}
-T {drives 4 TG gates} 1880 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1980 0 0 {name=MNI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 1950 0 1 {name=l293 lab=phi1eb}
+T {phi1e input, one small gate} 1880 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1980 0 0 {name=MNI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1950 0 1 {name=l293 lab=phi1ei}
 C {lab_pin.sym} 2220 1980 0 0 {name=l294 lab=phi1e}
 C {lab_pin.sym} 2260 2010 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 2260 1980 0 1 {name=l296 lab=vss}
-T {drives 4 TG gates} 2200 2030 0 0 0.2 0.2 {}
+T {phi1e input, one small gate} 2200 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MPI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 1 {name=l297 lab=fastb}
 C {lab_pin.sym} -20 2200 0 0 {name=l298 lab=fast}
@@ -484,18 +484,18 @@ C {lab_pin.sym} 300 2200 0 0 {name=l302 lab=fast}
 C {lab_pin.sym} 340 2230 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 340 2200 0 1 {name=l304 lab=vss}
 T {drives MPS} 280 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2200 0 0 {name=MPI2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 2230 0 1 {name=l305 lab=phi2b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2200 0 0 {name=MPI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2230 0 1 {name=l305 lab=phi2i}
 C {lab_pin.sym} 620 2200 0 0 {name=l306 lab=phi2}
 C {lab_pin.sym} 660 2170 0 1 {name=l307 lab=vdd}
 C {lab_pin.sym} 660 2200 0 1 {name=l308 lab=vdd}
-T {drives TS and TO gates} 600 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2200 0 0 {name=MNI2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 2170 0 1 {name=l309 lab=phi2b}
+T {phi2 input, one small gate} 600 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2200 0 0 {name=MNI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2170 0 1 {name=l309 lab=phi2i}
 C {lab_pin.sym} 940 2200 0 0 {name=l310 lab=phi2}
 C {lab_pin.sym} 980 2230 0 1 {name=l311 lab=vss}
 C {lab_pin.sym} 980 2200 0 1 {name=l312 lab=vss}
-T {drives TS and TO gates} 920 2250 0 0 0.2 0.2 {}
+T {phi2 input, one small gate} 920 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 2200 0 0 {name=CW_o1a model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1280 2170 0 1 {name=l313 lab=o1a}
 C {lab_pin.sym} 1280 2230 0 1 {name=l314 lab=vss}
@@ -560,3 +560,71 @@ C {sg13g2_pr/cap_cpara.sym} 960 2640 0 0 {name=CW_inn model=cparasitic C=5f spic
 C {lab_pin.sym} 960 2610 0 1 {name=l343 lab=inn}
 C {lab_pin.sym} 960 2670 0 1 {name=l344 lab=vss}
 T {wire estimate} 920 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=MPI4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2890 0 1 {name=l346 lab=phi1ed}
+C {lab_pin.sym} -20 2860 0 0 {name=l347 lab=phi1ei}
+C {lab_pin.sym} 20 2830 0 1 {name=l348 lab=vdd}
+C {lab_pin.sym} 20 2860 0 1 {name=l349 lab=vdd}
+T {drives 3 TG nmos, 48u} -40 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2860 0 0 {name=MNI4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 2830 0 1 {name=l350 lab=phi1ed}
+C {lab_pin.sym} 300 2860 0 0 {name=l351 lab=phi1ei}
+C {lab_pin.sym} 340 2890 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 340 2860 0 1 {name=l353 lab=vss}
+T {drives 3 TG nmos, 48u} 280 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=MPI5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2890 0 1 {name=l354 lab=phi1eb}
+C {lab_pin.sym} 620 2860 0 0 {name=l355 lab=phi1ed}
+C {lab_pin.sym} 660 2830 0 1 {name=l356 lab=vdd}
+C {lab_pin.sym} 660 2860 0 1 {name=l357 lab=vdd}
+T {drives 3 TG pmos, 96u} 600 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2860 0 0 {name=MNI5 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2830 0 1 {name=l358 lab=phi1eb}
+C {lab_pin.sym} 940 2860 0 0 {name=l359 lab=phi1ed}
+C {lab_pin.sym} 980 2890 0 1 {name=l360 lab=vss}
+C {lab_pin.sym} 980 2860 0 1 {name=l361 lab=vss}
+T {drives 3 TG pmos, 96u} 920 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2860 0 0 {name=MPI6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 2890 0 1 {name=l362 lab=phi2d}
+C {lab_pin.sym} 1260 2860 0 0 {name=l363 lab=phi2i}
+C {lab_pin.sym} 1300 2830 0 1 {name=l364 lab=vdd}
+C {lab_pin.sym} 1300 2860 0 1 {name=l365 lab=vdd}
+T {drives 112u of gates} 1240 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=MNI6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2830 0 1 {name=l366 lab=phi2d}
+C {lab_pin.sym} 1580 2860 0 0 {name=l367 lab=phi2i}
+C {lab_pin.sym} 1620 2890 0 1 {name=l368 lab=vss}
+C {lab_pin.sym} 1620 2860 0 1 {name=l369 lab=vss}
+T {drives 112u of gates} 1560 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2860 0 0 {name=MPI7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 2890 0 1 {name=l370 lab=phi2b}
+C {lab_pin.sym} 1900 2860 0 0 {name=l371 lab=phi2d}
+C {lab_pin.sym} 1940 2830 0 1 {name=l372 lab=vdd}
+C {lab_pin.sym} 1940 2860 0 1 {name=l373 lab=vdd}
+T {drives 164u of gates} 1880 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2860 0 0 {name=MNI7 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 2830 0 1 {name=l374 lab=phi2b}
+C {lab_pin.sym} 2220 2860 0 0 {name=l375 lab=phi2d}
+C {lab_pin.sym} 2260 2890 0 1 {name=l376 lab=vss}
+C {lab_pin.sym} 2260 2860 0 1 {name=l377 lab=vss}
+T {drives 164u of gates} 2200 2910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3080 0 0 {name=T5N l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3050 0 1 {name=l378 lab=cmc}
+C {lab_pin.sym} -20 3080 0 0 {name=l379 lab=phi1ed}
+C {lab_pin.sym} 20 3110 0 1 {name=l380 lab=cmp}
+C {lab_pin.sym} 20 3080 0 1 {name=l381 lab=vss}
+T {cmc to its bias in phi1e} -40 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 3080 0 0 {name=T5P l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 3110 0 1 {name=l382 lab=cmc}
+C {lab_pin.sym} 300 3080 0 0 {name=l383 lab=phi1eb}
+C {lab_pin.sym} 340 3050 0 1 {name=l384 lab=cmp}
+C {lab_pin.sym} 340 3080 0 1 {name=l385 lab=vdd}
+T {cmc to its bias in phi1e} 280 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 3080 0 0 {name=CW_phi1ed model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 640 3050 0 1 {name=l386 lab=phi1ed}
+C {lab_pin.sym} 640 3110 0 1 {name=l387 lab=vss}
+T {wire estimate} 600 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 3080 0 0 {name=CW_phi2d model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 960 3050 0 1 {name=l388 lab=phi2d}
+C {lab_pin.sym} 960 3110 0 1 {name=l389 lab=vss}
+T {wire estimate} 920 3130 0 0 0.2 0.2 {}
