@@ -6,6 +6,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LEAVES := bootstrap_switch cap_array dac_switches amplifier comparator threshold_ladder
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/mobshift.toml
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 export PDK_ROOT
 
@@ -43,11 +44,12 @@ setup:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# tests, the whole sign-off, and what is still open
+# tests, the whole sign-off of every configuration, and what is still open
 check: test
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+	  echo "check: signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 stage: all
 	signoff sim $(CONFIG) stage --corner tt --samples 0

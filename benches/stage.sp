@@ -22,12 +22,12 @@ rsrcn srcn vinn 100
 * master clock, reset and rate pin
 vclk clk_src 0 pulse(0 {vdd} {0.5*tm} 0.1n 0.1n {0.5*tm-0.1n} {tm})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {16*tm} 0 {16*tm+0.1n} {vdd})
+vrst rst_src 0 pwl(0 0 {treset} 0 {treset+0.1n} {vdd})
 rrst rst_src rst_n 50
 vfast fast 0 {msps > 10 ? vdd : 0}
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk rst_n fast voutp voutn code0 code1 phi2 phi2e mobshift
-xnext vdd 0 vcm voutp voutn phi2 phi2e topp topn backend_sampler
+xnext vdd 0 voutp voutn phi2 phi2e topp topn backend_sampler
 
 .control
 set num_threads=1

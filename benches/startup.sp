@@ -3,7 +3,7 @@
 .include $ROOT/benches/lib/backend.spice
 .include $ROOT/benches/lib/sources.spice
 .param tm={1/(8*msps*1e6)}
-.param conversions=14
+.param conversions=12
 .param tstop={(16.5+8*conversions+2)*tm}
 .param level=0.13
 .csparam tstop={tstop}
@@ -28,7 +28,7 @@ rrst rst_src rst_n 50
 vfast fast 0 {msps > 10 ? vdd : 0}
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk rst_n fast voutp voutn code0 code1 phi2 phi2e mobshift
-xnext vdd 0 vcm voutp voutn phi2 phi2e topp topn backend_sampler
+xnext vdd 0 voutp voutn phi2 phi2e topp topn backend_sampler
 
 .control
 set num_threads=1

@@ -21,14 +21,28 @@ def test_generated_file_is_current(tmp_path, generator, committed):
         assert fresh.read_text() == handle.read()
 
 
-def test_stage_levels_cover_every_quarter():
+def test_stage_levels_sit_at_segment_ends_and_thirds():
+    print("four measured levels a code, at the ends and the thirds")
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import make_levels
-    levels = make_levels.measured_levels()
-    assert len(levels) == 52
-    for low, high in ((-0.4, -0.2), (-0.2, 0.0), (0.0, 0.2), (0.2, 0.4)):
-        assert sum(low < level < high for level in levels) >= 10
-    assert all(-0.4 < level < 0.4 for level in levels)
+    levels = sorted(make_levels.measured_levels())
+    assert len(levels) == 16
+    for index, (low, high) in enumerate(((-0.4, -0.2), (-0.2, 0.0), (0.0, 0.2), (0.2, 0.4))):
+        chosen = levels[4 * index:4 * index + 4]
+        assert all(low < level < high for level in chosen)
+        assert 0 < chosen[0] - low <= 0.005 + 1e-9 and 0 < high - chosen[3] <= 0.005 + 1e-9
+        assert abs(chosen[1] - (low + (high - low) / 3)) < 1e-4
+        assert abs(chosen[2] - (low + 2 * (high - low) / 3)) < 1e-4
+
+
+def test_stage_warmup_has_full_scale_residue():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import make_levels
+    assert len(make_levels.WARMUP) == 1
+    level = make_levels.WARMUP[0]
+    quarter = sum(level > threshold for threshold in make_levels.THRESHOLDS)
+    residue = 2 * (level - (quarter - 1.5) * make_levels.VREF / 2)
+    assert abs(residue) > 0.19
 
 
 def pwl_points(text, name, period):
