@@ -10,6 +10,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+import waveform
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = os.path.join(ROOT, "benches", "lib", "sources.spice")
 
@@ -396,41 +398,10 @@ def read_prints(text, names):
 
 
 def read_table(path, columns, scale):
-    """wrdata table with vector names; a name written twice in a row is a complex vector."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise BenchError(f"{path} holds no data")
-
-    header = lines[0].split()
-    if not header or header[0] != scale:
-        raise BenchError(f"{path}: first column is not {scale}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise BenchError(f"{path}:{number}: {error}") from error
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: non-finite values")
-
-    table = {header[0]: data[:, 0]}
-    for name in columns:
-        where = [index for index, column in enumerate(header) if column == name]
-        if len(where) == 1:
-            table[name] = data[:, where[0]]
-        elif len(where) == 2 and where[1] == where[0] + 1:
-            table[name] = data[:, where[0]] + 1j * data[:, where[1]]
-        else:
-            raise BenchError(f"{path}: column {name} missing")
-    return table
+        return waveform.read_table(path, columns, scale)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from error
 
 
 # Transient and hold values

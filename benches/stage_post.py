@@ -21,6 +21,7 @@ INNER = {
     "tail": "v(xdut.xcore.xamp.tail)",
 }
 BIAS_CURRENT = 20e-6
+VCM = 0.6
 
 # a low threshold for the top-plate switch, so the strobe interval errs short
 TOP_SWITCH_VTH = 0.3
@@ -41,7 +42,8 @@ def conversions(table, period, vdd):
     stored = (table["v(xnext.botp)"] - table["v(topp)"]) - (table["v(xnext.botn)"] - table["v(topn)"])
     held = value_at(time, stored, edges + period / 4)
     live = value_at(time, table["v(voutp)"] - table["v(voutn)"], edges - 1e-9)
-    return {"edge": edges, "vin": vin, "code": code, "held": held, "live": live}
+    common = value_at(time, (table["v(voutp)"] + table["v(voutn)"]) / 2, edges) - VCM
+    return {"edge": edges, "vin": vin, "code": code, "held": held, "live": live, "out_cm": common}
 
 
 def reconstruction_error(vin, code, residue, vref):
@@ -63,10 +65,10 @@ def segment_deviation(vin, code, residue):
     return worst
 
 
-def inner_figures(table, record, period, vdd):
+def inner_figures(table, edges, period, vdd):
     """Summing-node common mode, tail headroom and the top-plate-to-strobe interval."""
     time = table["time"]
-    late_phi2 = record["edge"] + 0.4 * period
+    late_phi2 = edges + 0.4 * period
     common = (table[INNER["xp"]] + table[INNER["xn"]]) / 2 - table[INNER["vcmi"]]
     offset = value_at(time, common, late_phi2)
     headroom = vdd - value_at(time, table[INNER["tail"]], late_phi2)
@@ -75,16 +77,20 @@ def inner_figures(table, record, period, vdd):
     gate = table[INNER["top_gate"]] - table[INNER["vcmi"]]
     opened = crossings(time, gate, TOP_SWITCH_VTH, falling=True)
     fired = crossings(time, table[INNER["strobe"]], vdd / 2, falling=False)
+
+    # the sampling instant of a conversion lies 5T before its phi2e falls
+    opened = opened[(opened > edges[0] - 6 * period) & (opened < edges[-1])]
     if len(opened) == 0 or len(fired) == 0:
         raise WaveformError("no top-plate opening or strobe edge")
+
     # pair each opening with the nearest strobe edge, which may come first
     lags = []
     for instant in opened:
         nearest = fired[np.argmin(np.abs(fired - instant))]
         if abs(nearest - instant) < period:
             lags.append(nearest - instant)
-    if len(lags) < len(record["edge"]):
-        raise WaveformError(f"{len(lags)} strobe intervals for {len(record['edge'])} conversions")
+    if len(lags) < len(edges):
+        raise WaveformError(f"{len(lags)} strobe intervals for {len(edges)} conversions")
     return {
         "sum_cm_mv": 1e3 * offset[np.argmax(np.abs(offset))],
         "tail_vsd_mv": 1e3 * np.min(headroom),
@@ -103,6 +109,7 @@ def figures(table, period, vdd, warmup, expected, vref):
     code = record["code"][measured]
     held = record["held"][measured]
     live = record["live"][measured]
+    out_cm = record["out_cm"][measured]
 
     error = reconstruction_error(vin, code, held, vref)
     deviation = segment_deviation(vin, code, held)
@@ -119,13 +126,14 @@ def figures(table, period, vdd, warmup, expected, vref):
     current = -mean_between(table["time"], table["i(vsupply)"], start, stop)
     power = vdd * (current + BIAS_CURRENT)
 
-    inner = inner_figures(table, record, period, vdd)
+    inner = inner_figures(table, record["edge"][measured], period, vdd)
     return {
         **inner,
         "error_mv": 1e3 * np.max(np.abs(error)),
         "deviation_uv": 1e6 * deviation,
         "supply_mw": 1e3 * power,
         "held_live_uv": 1e6 * held_live,
+        "out_cm_mv": 1e3 * out_cm[np.argmax(np.abs(out_cm))],
         "codes_seen": float(len(np.unique(code))),
     }
 

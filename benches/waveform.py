@@ -7,7 +7,8 @@ class WaveformError(Exception):
     pass
 
 
-def read_table(path, columns):
+def read_table(path, columns, scale="time"):
+    """wrdata table with vector names; a name written twice in a row is a complex vector."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -17,11 +18,8 @@ def read_table(path, columns):
         raise WaveformError(f"{path} holds no waveform")
 
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path}: first column is not time")
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise WaveformError(f"{path}: columns missing: {', '.join(missing)}")
+    if not header or header[0] != scale:
+        raise WaveformError(f"{path}: first column is not {scale}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -35,13 +33,18 @@ def read_table(path, columns):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: non-finite values")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: {scale} does not increase")
 
-    table = {"time": time}
+    table = {scale: data[:, 0]}
     for name in columns:
-        table[name] = data[:, header.index(name)]
+        where = [index for index, column in enumerate(header) if column == name]
+        if len(where) == 1:
+            table[name] = data[:, where[0]]
+        elif len(where) == 2 and where[1] == where[0] + 1:
+            table[name] = data[:, where[0]] + 1j * data[:, where[1]]
+        else:
+            raise WaveformError(f"{path}: column {name} missing")
     return table
 
 

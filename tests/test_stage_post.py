@@ -30,7 +30,8 @@ def ramp(time, start, duration, low, high):
     return wave
 
 
-def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-9, common_offsets=None):
+def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-9, common_offsets=None,
+                    output_offsets=None, tail_drop=None):
     """Waveforms of an ideal stage: conversion n starts at (2 + 8 n) T."""
     count = len(levels)
     time = np.arange(0, (2 + 8 * count + 3) * PERIOD, step)
@@ -66,6 +67,8 @@ def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-
         strobe = np.where((time >= instant + 0.3e-9) & (time < begin + 8 * PERIOD),
                           np.clip(VDD * (time - instant - 0.3e-9) / 0.2e-9, 0, VDD), strobe)
     offsets = np.zeros(count) if common_offsets is None else np.array(common_offsets)
+    outputs = np.zeros(count) if output_offsets is None else np.array(output_offsets)
+    drops = np.zeros(count) if tail_drop is None else np.array(tail_drop)
     vcmi = np.full_like(time, 0.35)
 
     return {
@@ -74,12 +77,12 @@ def synthetic_table(levels, residue_error=None, supply_current=1e-3, step=0.05e-
         "v(xdut.xcore.vcmi)": vcmi,
         "v(xdut.xcore.xdac.top_gate)": top_gate,
         "v(xdut.strobe)": strobe,
-        "v(xdut.xcore.xamp.tail)": np.full_like(time, VDD - 0.25),
+        "v(xdut.xcore.xamp.tail)": VDD - 0.25 + drops[index],
         "time": time,
         "v(vinp)": 0.6 + vin / 2,
         "v(vinn)": 0.6 - vin / 2,
-        "v(voutp)": 0.6 + live / 2,
-        "v(voutn)": 0.6 - live / 2,
+        "v(voutp)": 0.6 + outputs[index] + live / 2,
+        "v(voutn)": 0.6 + outputs[index] - live / 2,
         "v(topp)": 0.6 + (live - held) / 2,
         "v(topn)": 0.6 - (live - held) / 2,
         "v(xnext.botp)": 0.6 + live / 2,
@@ -154,6 +157,53 @@ def test_summing_common_mode_takes_worst_in_either_order(first, second):
     offsets[5], offsets[9] = first, second
     values = run(synthetic_table(LEVELS, common_offsets=offsets))
     assert values["sum_cm_mv"] == pytest.approx(-5.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(4e-3, -7e-3), (-7e-3, 4e-3)])
+def test_output_common_mode_takes_worst_in_either_order(first, second):
+    print("output common mode at phi2e falling, worst of +4 and -7 mV")
+    offsets = [0.0] * len(LEVELS)
+    offsets[6], offsets[11] = first, second
+    values = run(synthetic_table(LEVELS, output_offsets=offsets))
+    assert values["out_cm_mv"] == pytest.approx(-7.0, abs=1e-6)
+
+
+def test_warmup_conversion_is_never_reported():
+    print("the worst value of every figure sits in a warm-up conversion")
+    levels = list(LEVELS)
+    offsets = [0.0] * len(levels)
+    outputs = [0.0] * len(levels)
+    drops = [0.0] * len(levels)
+    offsets[0], outputs[0], drops[0] = 0.06, 0.05, 0.2
+    bend = np.zeros(len(levels))
+    bend[1] = 5e-3
+
+    def residue_error(vin):
+        return np.array([bend[list(levels).index(level)] for level in vin])
+
+    values = run(synthetic_table(levels, residue_error=residue_error, common_offsets=offsets,
+                                 output_offsets=outputs, tail_drop=drops))
+    assert values["sum_cm_mv"] == pytest.approx(0, abs=1e-6)
+    assert values["out_cm_mv"] == pytest.approx(0, abs=1e-6)
+    assert values["tail_vsd_mv"] == pytest.approx(250, abs=1e-6)
+    assert values["error_mv"] < 1e-6
+    assert values["deviation_uv"] < 1e-3
+
+
+def test_measured_cubic_at_the_bench_levels():
+    print("a cubic over each segment shows at the bench's ends and thirds")
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    import make_levels
+    vin = np.array(sorted(make_levels.measured_levels()))
+    code = np.array([sum(level > threshold for threshold in THRESHOLDS) for level in vin])
+    centre = (code - 1.5) * VREF / 2
+    # x = +-1 at the segment ends
+    x = (vin - centre) / (VREF / 4)
+    residue = 2 * vin - (code - 1.5) * VREF + 200e-6 * x ** 3
+    deviation = stage_post.segment_deviation(vin, code, residue)
+
+    # a line through x = +-0.95 and +-1/3 leaves 0.2349 of the cubic at the thirds
+    assert deviation == pytest.approx(0.23488 * 200e-6 / 2.0016, rel=2e-3)
 
 
 def test_held_against_live():
