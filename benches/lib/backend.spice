@@ -1,39 +1,40 @@
 * next-stage bottom-plate sampler
 
-.subckt backend_sampler vdd vss vcm voutp voutn phi2 phi2e topp topn
+.subckt backend_sampler vdd vss voutp voutn phi2 phi2e topp topn
 
-* local clock buffers, so that the stage's phase outputs see one small gate
-xpn2 phi2b phi2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xpp2 phi2b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xqn2 phi2d phi2b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xqp2 phi2d phi2b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+* input common mode of the next stage's amplifier
+vcmn vcmn vss 0.35
+
+* local buffer, so that phi2e sees one small gate
 xpne phi2eb phi2e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xppe phi2eb phi2e vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xqne phi2ed phi2eb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 xqpe phi2ed phi2eb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 
-* track: bottom plate on the residue in phi2, both switches settle 1 pF within 2 ns
-xtnp botp phi2d voutp vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xtpp botp phi2b voutp vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
-xtnn botn phi2d voutn vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xtpn botn phi2b voutn vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+* track in phi2 through the stage's own bootstrapped switch
+xtrackp vdd vss phi2 voutp botp botp1 botp2 botp3a botp3b bootstrap_switch
+xtrackn vdd vss phi2 voutn botn botn1 botn2 botn3a botn3b bootstrap_switch
 
-* hold: bottom plate back to vcm
-xhnp botp phi2b vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xhpp botp phi2d vcm vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
-xhnn botn phi2b vcm vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xhpn botn phi2d vcm vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+* top plates at the next stage's input common mode until phi2e falls
+xsnp topp phi2ed vcmn vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xsnn topn phi2ed vcmn vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 
-* top plates at vcm until phi2e falls
-xsnp topp phi2ed vcm vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xspp topp phi2eb vcm vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
-xsnn topn phi2ed vcm vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-xspn topn phi2eb vcm vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+* 1 pF per side in the same segments as this stage
+xcp0 topp botp cap_cmim w=12.86e-6 l=12.86e-6 m=1
+xcp1 topp botp1 cap_cmim w=12.86e-6 l=12.86e-6 m=1
+xcp2 topp botp2 cap_cmim w=12.86e-6 l=12.86e-6 m=1
+xcp3a topp botp3a cap_cmim w=9.09e-6 l=9.09e-6 m=1
+xcp3b topp botp3b cap_cmim w=9.09e-6 l=9.09e-6 m=1
+xcn0 topn botn cap_cmim w=12.86e-6 l=12.86e-6 m=1
+xcn1 topn botn1 cap_cmim w=12.86e-6 l=12.86e-6 m=1
+xcn2 topn botn2 cap_cmim w=12.86e-6 l=12.86e-6 m=1
+xcn3a topn botn3a cap_cmim w=9.09e-6 l=9.09e-6 m=1
+xcn3b topn botn3b cap_cmim w=9.09e-6 l=9.09e-6 m=1
 
-* 1 pF per side
-xcp topp botp cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xcn topn botn cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xwp botp vss cparasitic C=20f
-xwn botn vss cparasitic C=20f
+* wiring
+xwp topp vss cparasitic C=20f
+xwn topn vss cparasitic C=20f
+xwbp botp vss cparasitic C=10f
+xwbn botn vss cparasitic C=10f
 
 .ends backend_sampler
