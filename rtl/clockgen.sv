@@ -32,10 +32,12 @@ module clockgen (
   end
 
   // slot counter, rising-edge phases and capture at 3T
+  // Reset holds the sampling phase, so that the top plates, VCMI and Cf
+  // start the first conversion from their phi1e values.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       slot     <= 3'd7;
-      phi1e    <= 1'b0;
+      phi1e    <= 1'b1;
       phi2e    <= 1'b0;
       decision <= 3'b000;
     end else begin
@@ -51,7 +53,7 @@ module clockgen (
   // half-period extensions on the falling edge
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      track_fall   <= 1'b0;
+      track_fall   <= 1'b1;
       amplify_fall <= 1'b0;
     end else begin
       track_fall   <= phi1e;

@@ -16,7 +16,12 @@ xcmp2 vdd vss strobe vinp vinn taph tapl cmp2 comparator
 + cmp0 cmp1 cmp2 strobe
 
 * phases, capture and DAC decode
-xclock vdd vss clk rst_n cmp0 cmp1 cmp2 phi1 phi1e phi2 phi2e dacp0 dacp1 dacp2 dacn0 dacn1 dacn2 code0 code1 clockgen
+xclock vdd vss clk rst_n cmp0 cmp1 cmp2 phi1_reg phi1e_reg phi2_reg phi2e dacp0 dacp1 dacp2 dacn0 dacn1 dacn2 code0 code1 clockgen
+
+* phase line drivers, about 30 to 60 um of switch-driver gates on each line
+xbuf_phi1 phi1 phi1_reg vdd vss sg13g2_buf_8
+xbuf_phi1e phi1e phi1e_reg vdd vss sg13g2_buf_8
+xbuf_phi2 phi2 phi2_reg vdd vss sg13g2_buf_8
 
 * input sampling
 xtrackp vdd vss phi1 vinp sp0 sp1 sp2 sp3a sp3b bootstrap_switch
