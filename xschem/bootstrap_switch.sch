@@ -198,3 +198,27 @@ C {sg13g2_pr/cap_cpara.sym} 920 1400 0 0 {name=Cwire_helper model=cparasitic C=2
 C {lab_pin.sym} 920 1370 0 1 {name=l119 sig_type=std_logic lab=helper_gate}
 C {lab_pin.sym} 920 1430 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {helper gate wire} 840 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1650 0 0 {name=CW_boost_top model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 1620 0 1 {name=l121 lab=boost_top}
+C {lab_pin.sym} 0 1680 0 1 {name=l122 lab=vss}
+T {wire estimate} -40 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 320 1650 0 0 {name=CW_boost_bottom model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 320 1620 0 1 {name=l123 lab=boost_bottom}
+C {lab_pin.sym} 320 1680 0 1 {name=l124 lab=vss}
+T {wire estimate} 280 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1650 0 0 {name=CW_pass_gate model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 640 1620 0 1 {name=l125 lab=pass_gate}
+C {lab_pin.sym} 640 1680 0 1 {name=l126 lab=vss}
+T {wire estimate} 600 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 1650 0 0 {name=CW_discharge model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 960 1620 0 1 {name=l127 lab=discharge}
+C {lab_pin.sym} 960 1680 0 1 {name=l128 lab=vss}
+T {wire estimate} 920 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 1650 0 0 {name=CW_bottom_delay model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1280 1620 0 1 {name=l129 lab=bottom_delay}
+C {lab_pin.sym} 1280 1680 0 1 {name=l130 lab=vss}
+T {wire estimate} 1240 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1650 0 0 {name=CW_bottom_gate model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 1620 0 1 {name=l131 lab=bottom_gate}
+C {lab_pin.sym} 1600 1680 0 1 {name=l132 lab=vss}
+T {wire estimate} 1560 1700 0 0 0.2 0.2 {}
