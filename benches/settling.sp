@@ -18,7 +18,7 @@ rsrcn srcn vinn 100
 
 * stretched master clock, reset and rate pin
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {16*tm} 0 {16*tm+0.1n} {vdd})
+vrst rst_src 0 pwl(0 0 {treset} 0 {treset+0.1n} {vdd})
 rrst rst_src rst_n 50
 vfast fast 0 {msps > 10 ? vdd : 0}
 
@@ -41,14 +41,14 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk rst_n fast voutp voutn code0 code
 xcmp0 vdd 0 strobe vinp vinn tp0 tn0 cmp0 comparator
 xcmp1 vdd 0 strobe vinp vinn tp1 tn1 cmp1 comparator
 xcmp2 vdd 0 strobe vinp vinn tp2 tn2 cmp2 comparator
-xnext vdd 0 vcm voutp voutn phi2 phi2e topp topn backend_sampler
+xnext vdd 0 voutp voutn phi2 phi2e topp topn backend_sampler
 
 .control
 set num_threads=1
-save v(clk) v(voutp) v(voutn) v(vinp) v(vinn) v(code0) v(code1) v(phi2e) v(xdut.xp) v(xdut.xn) v(strobe)
+save v(clk) v(voutp) v(voutn) v(vinp) v(vinn) v(code0) v(code1) v(phi2e) v(topp) v(topn) v(xnext.botp) v(xnext.botn)
 tran 0.5n $&tstop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
-wrdata settling.dat v(clk) v(voutp) v(voutn) v(vinp) v(vinn) v(code0) v(code1) v(phi2e) v(xdut.xp) v(xdut.xn) v(strobe)
+wrdata settling.dat v(clk) v(voutp) v(voutn) v(vinp) v(vinn) v(code0) v(code1) v(phi2e) v(topp) v(topn) v(xnext.botp) v(xnext.botn)
 .endc
 .end

@@ -71,3 +71,37 @@ def test_unstretched_clock_fails():
 
 def test_missing_file_fails(tmp_path):
     assert settling_post.main(["--data", str(tmp_path / "none.dat"), "--msps", "20", "--vdd", "1.2"]) == 1
+
+
+def skewed_record(first_bow, second_bow, plain=7):
+    """Plain conversions, then two skew patterns of 8 whose thirds are bowed by a known amount."""
+    vin, code, held = [0.0] * plain, [1] * plain, [0.0] * plain
+    # lowered thresholds widen code 1 and stretch code 3, raised ones code 2 and code 0
+    patterns = (((1, -0.1, 0.15), (3, 0.275, 0.125)), ((2, 0.1, 0.15), (0, -0.275, 0.125)))
+    for segments, bow in zip(patterns, (first_bow, second_bow)):
+        for segment, centre, half in segments:
+            for offset, extra in ((-half + 0.005, 0.0), (-half / 3, bow), (half / 3, bow), (half - 0.005, 0.0)):
+                vin.append(centre + offset)
+                code.append(segment)
+                held.append(2 * offset + extra)
+    return {"edge": np.arange(len(vin)), "vin": np.array(vin), "code": np.array(code), "held": np.array(held)}
+
+
+@pytest.mark.parametrize("first, second", [(400e-6, 160e-6), (160e-6, 400e-6)])
+def test_skewed_deviation_takes_worst_pattern_in_either_order(first, second):
+    print("a 400 uV bow on the thirds of a segment reads 100 uV at the input")
+    record = skewed_record(first, second)
+    assert settling_post.skewed_deviation(record, 7, 8) == pytest.approx(100e-6, rel=1e-6)
+
+
+def test_plain_run_has_no_skewed_figure():
+    record = skewed_record(0.0, 0.0)
+    record = {name: values[:7] for name, values in record.items()}
+    assert settling_post.skewed_deviation(record, 7, 8) is None
+
+
+def test_partial_skew_pattern_fails():
+    record = skewed_record(0.0, 0.0)
+    record = {name: values[:20] for name, values in record.items()}
+    with pytest.raises(WaveformError):
+        settling_post.skewed_deviation(record, 7, 8)
