@@ -172,43 +172,3 @@ C {iopin.sym} -100 -580 0 0 {name=p11 lab=sn3b}
 C {iopin.sym} -100 -560 0 0 {name=p12 lab=xn}
 C {iopin.sym} -100 -540 0 0 {name=p13 lab=fn}
 C {iopin.sym} -100 -520 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 110 0 0 {name=CW_sp0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 80 0 1 {name=l1 lab=sp0}
-C {lab_pin.sym} 0 140 0 1 {name=l2 lab=vss}
-T {wire estimate} -40 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 110 0 0 {name=CW_sp1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 80 0 1 {name=l3 lab=sp1}
-C {lab_pin.sym} 320 140 0 1 {name=l4 lab=vss}
-T {wire estimate} 280 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 110 0 0 {name=CW_sp2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 80 0 1 {name=l5 lab=sp2}
-C {lab_pin.sym} 640 140 0 1 {name=l6 lab=vss}
-T {wire estimate} 600 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 110 0 0 {name=CW_sp3a model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 80 0 1 {name=l7 lab=sp3a}
-C {lab_pin.sym} 960 140 0 1 {name=l8 lab=vss}
-T {wire estimate} 920 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 110 0 0 {name=CW_sp3b model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 80 0 1 {name=l9 lab=sp3b}
-C {lab_pin.sym} 1280 140 0 1 {name=l10 lab=vss}
-T {wire estimate} 1240 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 110 0 0 {name=CW_sn0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 80 0 1 {name=l11 lab=sn0}
-C {lab_pin.sym} 1600 140 0 1 {name=l12 lab=vss}
-T {wire estimate} 1560 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 110 0 0 {name=CW_sn1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1920 80 0 1 {name=l13 lab=sn1}
-C {lab_pin.sym} 1920 140 0 1 {name=l14 lab=vss}
-T {wire estimate} 1880 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2240 110 0 0 {name=CW_sn2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2240 80 0 1 {name=l15 lab=sn2}
-C {lab_pin.sym} 2240 140 0 1 {name=l16 lab=vss}
-T {wire estimate} 2200 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 330 0 0 {name=CW_sn3a model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 300 0 1 {name=l17 lab=sn3a}
-C {lab_pin.sym} 0 360 0 1 {name=l18 lab=vss}
-T {wire estimate} -40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 330 0 0 {name=CW_sn3b model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 300 0 1 {name=l19 lab=sn3b}
-C {lab_pin.sym} 320 360 0 1 {name=l20 lab=vss}
-T {wire estimate} 280 380 0 0 0.2 0.2 {}
