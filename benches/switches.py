@@ -299,6 +299,15 @@ def check_step(name, across):
         raise BenchError(f"{name}: the bench moved the switch by {across * 1e3:.3f} mV, not {STEP * 1e3:g} mV")
 
 
+def read_sweep(path, columns):
+    """The two points of a step sweep written by wrdata."""
+    table = phase.read_table(path, columns, "v-sweep")
+    sweep = table["v-sweep"]
+    if len(sweep) != 2 or not sweep[0] < sweep[1]:
+        raise BenchError(f"{path}: expected one rising step, found {len(sweep)} points")
+    return table
+
+
 def resistance_from_table(table, switch, index, first, last):
     far = table[f"v({switch.far})"]
     probe = table[f"v({probe_net(switch.probe, switch.far)})"]
@@ -403,9 +412,7 @@ def measure_dc(simulator, cells, cell_name, state, switches, inputs, defaults, o
 
     results = []
     for point in range(points):
-        table = phase.read_table(os.path.join(settings.folder, f"{variant_name}_{point}.dat"), columns, "v-sweep")
-        if len(table["v-sweep"]) != 2:
-            raise BenchError(f"{name}: expected two sweep points, found {len(table['v-sweep'])}")
+        table = read_sweep(os.path.join(settings.folder, f"{variant_name}_{point}.dat"), columns)
         for index, switch in enumerate(switches):
             if point < len(switch.levels):
                 level = hold_points[point][switch.probe]
