@@ -48,12 +48,12 @@ def stage_switches():
     """Every switch of the stage, with its phase, terminal voltages and the capacitance it charges."""
     switches = []
 
-    # input sampling
+    # sample the input
     for segment in SEGMENTS:
         switches.append(Switch(f"input_b{segment}", "bootstrap_switch", "phi1", "vin", f"b{segment}", (0.4, 0.8),
                                ((("cap_array", f"sp{segment}"),), (("cap_array", f"sn{segment}"),)), periods=2.5))
 
-    # sampling-phase switches of the DAC cell
+    # reset plates and outputs in phi1e
     for side, amplifier_input in (("p", "inn"), ("n", "inp")):
         plate = f"x{side}"
         switches.append(Switch(f"top_plate_{side}", "dac_switches", "phi1e", plate, "vcmi", ("vcmi",),
@@ -61,11 +61,13 @@ def stage_switches():
                                periods=2))
         switches.append(Switch(f"cf_reset_{side}", "dac_switches", "phi1e", f"f{side}", "vcm", (0.6,),
                                ((("cap_array", f"f{side}"), ("dac_switches", f"f{side}")),), periods=2))
+        # Outputs carry their Miller capacitors whole, because the first-stage short holds the far plates in
+        # phi1e. The next stage samples in phi2, so only its 0.1 pF of wiring is added here.
         switches.append(Switch(f"output_reset_{side}", "dac_switches", "phi1e", f"out{side}", "vcm", (0.6,),
                                ((("amplifier", f"out{side}"), ("dac_switches", f"out{side}")),), periods=2,
                                extra_capacitance=OUTPUT_WIRING))
 
-    # amplify-phase switches of the DAC cell
+    # close Cf and the DAC in phi2
     for side in ("p", "n"):
         switches.append(Switch(f"cf_output_{side}", "dac_switches", "phi2_up", f"f{side}", f"out{side}", (0.4, 0.8),
                                ((("cap_array", f"f{side}"), ("dac_switches", f"f{side}")),), periods=4))
@@ -82,7 +84,7 @@ def stage_switches():
                                (references[reference],),
                                ((("cap_array", plate), ("dac_switches", plate)),), seconds=DAC_SWITCHING))
 
-    # amplifier shorts and SC-CMFB
+    # short and refresh the amplifier
     output = ((("amplifier", "outp"), ("dac_switches", "outp")),)
     switches.append(Switch("output_short", "amplifier", "phi1e", "outp", "outn", (0.6,), output, periods=3.5,
                            extra_capacitance=OUTPUT_WIRING))
@@ -505,7 +507,7 @@ def measure_all(simulator, cells):
     operating = amplifier_operating_point(simulator, cells)
     results = []
 
-    # amplifier
+    # measure the amplifier
     fast = "{vdd}" if simulator.settings.fast else "0"
     amplifier_body = f"ibias_src 0 ibias 20u\nrbias ibias 0 1meg\nvfast fast 0 {fast}\n"
     renamed = {"vss": "0", "inp": "vcmi", "inn": "vcmi"}
@@ -515,13 +517,13 @@ def measure_all(simulator, cells):
                               amplifier_defaults(), operating, amplifier_body, renamed,
                               {"vdd", "0", "ibias", "fast", "vcmi"})
 
-    # DAC cell
+    # measure the DAC cell
     for state in ("phi1e", "phi2_up", "phi2_down"):
         chosen = [s for s in switches if s.cell == "dac_switches" and s.state == state]
         results += measure_dc(simulator, cells, "dac_switches", state, chosen, dac_inputs(state), dac_defaults(),
                               operating, "", {"vss": "0"}, {"vdd", "0", "strobe"})
 
-    # input switches
+    # measure the input switches
     results += measure_bootstrap(simulator, cells, [s for s in switches if s.cell == "bootstrap_switch"])
     measured = {switch.name for switch, _, _ in results}
     missing = [switch.name for switch in switches if switch.name not in measured]
