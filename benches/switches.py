@@ -8,7 +8,6 @@ from dataclasses import dataclass
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import amplify_phase as phase  # noqa: E402
-import noise  # noqa: E402
 from amplify_phase import BenchError, progress  # noqa: E402
 
 STEP = 10e-3
@@ -16,12 +15,7 @@ DAC_SWITCHING = 2e-9
 OUTPUT_WIRING = 0.1e-12
 SEGMENTS = phase.SEGMENTS
 CMFB_OUTPUT_LEVELS = (0.45, 0.55, 0.65, 0.75)
-
-# Oxide capacitance from the kit's PSP toxo (2.24 nm NMOS, 1.97 nm PMOS). Gates count at two thirds of it,
-# as in saturation, because every gate on a switched node here belongs to a saturated device.
-OXIDE_CAPACITANCE = {"nmos": 3.9 * 8.854e-12 / 2.2404e-9, "pmos": 3.9 * 8.854e-12 / 1.9704e-9}
-SATURATED_GATE = 2 / 3
-RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
+CAPACITANCE_FREQUENCY = 1e6
 
 AMPLIFIER_NETS = ("o1a", "o1b", "ap", "an", "bp", "bn", "cmc", "cmp")
 OPERATING_NETS = ("vcmi", "o1a", "o1b", "cmc", "cmp")
@@ -35,7 +29,7 @@ class Switch:
     probe: str
     far: str
     levels: tuple
-    capacitance: tuple
+    nodes: tuple
     periods: float = 0.0
     seconds: float = 0.0
     extra_capacitance: float = 0.0
@@ -43,66 +37,64 @@ class Switch:
     def time(self, period):
         return self.periods * period if self.periods else self.seconds
 
+    @property
+    def stage_state(self):
+        """The stage's phase in which the capacitance of the switch's nodes is measured.
+
+        The input switches take theirs in phi2, when the bottom plates are held by the DAC and the boost
+        capacitor needs no transient. Their own junctions are on the plates in either phase.
+        """
+        return {"phi1": "phi2_up", "phi2": "phi2_up"}.get(self.state, self.state)
+
 
 def stage_switches():
-    """Every switch of the stage, with its phase, terminal voltages and the capacitance it charges."""
+    """Every switch of the stage, with its phase, terminal voltages and the nodes it charges."""
     switches = []
 
     # sample the input
     for segment in SEGMENTS:
         switches.append(Switch(f"input_b{segment}", "bootstrap_switch", "phi1", "vin", f"b{segment}", (0.4, 0.8),
-                               ((("cap_array", f"sp{segment}"),), (("cap_array", f"sn{segment}"),)), periods=2.5))
+                               (f"sp{segment}", f"sn{segment}"), periods=2.5))
 
     # reset plates and outputs in phi1e
-    for side, amplifier_input in (("p", "inn"), ("n", "inp")):
-        plate = f"x{side}"
-        switches.append(Switch(f"top_plate_{side}", "dac_switches", "phi1e", plate, "vcmi", ("vcmi",),
-                               ((("cap_array", plate), ("dac_switches", plate), ("amplifier", amplifier_input)),),
+    for side in ("p", "n"):
+        switches.append(Switch(f"top_plate_{side}", "dac_switches", "phi1e", f"x{side}", "vcmi", ("vcmi",),
+                               (f"x{side}",), periods=2))
+        switches.append(Switch(f"cf_reset_{side}", "dac_switches", "phi1e", f"f{side}", "vcm", (0.6,), (f"f{side}",),
                                periods=2))
-        switches.append(Switch(f"cf_reset_{side}", "dac_switches", "phi1e", f"f{side}", "vcm", (0.6,),
-                               ((("cap_array", f"f{side}"), ("dac_switches", f"f{side}")),), periods=2))
-        # Outputs carry their Miller capacitors whole, because the first-stage short holds the far plates in
-        # phi1e. The next stage samples in phi2, so only its 0.1 pF of wiring is added here.
+        # The next stage samples in phi2, so only its 0.1 pF of wiring is on the outputs here.
         switches.append(Switch(f"output_reset_{side}", "dac_switches", "phi1e", f"out{side}", "vcm", (0.6,),
-                               ((("amplifier", f"out{side}"), ("dac_switches", f"out{side}")),), periods=2,
-                               extra_capacitance=OUTPUT_WIRING))
+                               (f"out{side}",), periods=2, extra_capacitance=OUTPUT_WIRING))
 
     # close Cf and the DAC in phi2
     for side in ("p", "n"):
         switches.append(Switch(f"cf_output_{side}", "dac_switches", "phi2_up", f"f{side}", f"out{side}", (0.4, 0.8),
-                               ((("cap_array", f"f{side}"), ("dac_switches", f"f{side}")),), periods=4))
+                               (f"f{side}",), periods=4))
     references = {"vrefp": 0.8, "vrefn": 0.4}
     for state, positive, negative in (("phi2_up", "vrefp", "vrefn"), ("phi2_down", "vrefn", "vrefp")):
         for segment in SEGMENTS[:3]:
             for side, reference in (("p", positive), ("n", negative)):
                 plate = f"s{side}{segment}"
                 switches.append(Switch(f"dac_{plate}_{reference}", "dac_switches", state, plate, reference,
-                                       (references[reference],),
-                                       ((("cap_array", plate), ("dac_switches", plate)),), seconds=DAC_SWITCHING))
+                                       (references[reference],), (plate,), seconds=DAC_SWITCHING))
     for plate, reference in (("sp3a", "vrefp"), ("sp3b", "vrefn"), ("sn3a", "vrefn"), ("sn3b", "vrefp")):
         switches.append(Switch(f"dac_{plate}_{reference}", "dac_switches", "phi2_up", plate, reference,
-                               (references[reference],),
-                               ((("cap_array", plate), ("dac_switches", plate)),), seconds=DAC_SWITCHING))
+                               (references[reference],), (plate,), seconds=DAC_SWITCHING))
 
     # short and refresh the amplifier
-    output = ((("amplifier", "outp"), ("dac_switches", "outp")),)
-    switches.append(Switch("output_short", "amplifier", "phi1e", "outp", "outn", (0.6,), output, periods=3.5,
-                           extra_capacitance=OUTPUT_WIRING))
-    switches.append(Switch("first_stage_short", "amplifier", "phi1e", "o1a", "o1b", ("o1",),
-                           ((("amplifier", "o1a"),),), periods=3.5))
+    switches.append(Switch("output_short", "amplifier", "phi1e", "outp", "outn", (0.6,), ("outp", "outn"),
+                           periods=3.5, extra_capacitance=OUTPUT_WIRING))
+    switches.append(Switch("first_stage_short", "amplifier", "phi1e", "o1a", "o1b", ("o1",), ("o1a",), periods=3.5))
     for side in ("p", "n"):
-        sensing = ((("amplifier", f"a{side}"),),)
-        stored = ((("amplifier", f"b{side}"),),)
         switches.append(Switch(f"cmfb_a{side}_out{side}", "amplifier", "phi2", f"a{side}", f"out{side}",
-                               CMFB_OUTPUT_LEVELS, sensing, periods=4))
-        switches.append(Switch(f"cmfb_a{side}_vcm", "amplifier", "phi1e", f"a{side}", "vcm", (0.6,), sensing,
+                               CMFB_OUTPUT_LEVELS, (f"a{side}",), periods=4))
+        switches.append(Switch(f"cmfb_a{side}_vcm", "amplifier", "phi1e", f"a{side}", "vcm", (0.6,), (f"a{side}",),
                                periods=2))
-        switches.append(Switch(f"cmfb_b{side}_cmc", "amplifier", "phi2", f"b{side}", "cmc", ("cmc",), stored,
+        switches.append(Switch(f"cmfb_b{side}_cmc", "amplifier", "phi2", f"b{side}", "cmc", ("cmc",), (f"b{side}",),
                                periods=4))
-        switches.append(Switch(f"cmfb_b{side}_cmp", "amplifier", "phi1e", f"b{side}", "cmp", ("cmp",), stored,
+        switches.append(Switch(f"cmfb_b{side}_cmp", "amplifier", "phi1e", f"b{side}", "cmp", ("cmp",), (f"b{side}",),
                                periods=2))
-    switches.append(Switch("cmfb_cmc_cmp", "amplifier", "phi1e", "cmc", "cmp", ("cmp",), ((("amplifier", "cmc"),),),
-                           periods=2))
+    switches.append(Switch("cmfb_cmc_cmp", "amplifier", "phi1e", "cmc", "cmp", ("cmp",), ("cmc",), periods=2))
     return switches
 
 
@@ -174,93 +166,6 @@ def probe_variant(cell, name, pairs, exposed=()):
     return phase.subckt_text(name, ports, lines), ports
 
 
-# Capacitance from the netlist
-
-def mos_kind(model):
-    lowered = model.lower()
-    if "pmos" in lowered or "pfet" in lowered:
-        return "pmos"
-    if "nmos" in lowered or "nfet" in lowered:
-        return "nmos"
-    return None
-
-
-def joined_nets(cell, net):
-    """The net and every net reached from it through the cell's resistors."""
-    nets = {net}
-    changed = True
-    while changed:
-        changed = False
-        for line in cell.lines:
-            kind = line[0].lower()
-            if kind == "x":
-                _, nodes, model, _ = phase.instance(line)
-                if model.lower() not in RESISTOR_MODELS:
-                    continue
-                ends = nodes[:2]
-            elif kind == "r":
-                ends = line.split()[1:3]
-            else:
-                continue
-            if any(end in nets for end in ends) and not all(end in nets for end in ends):
-                nets.update(ends)
-                changed = True
-    return nets
-
-
-def net_capacitance(cell, net, factor):
-    """Capacitors on a net (and on nets behind its resistors) plus the gates of saturated devices on it."""
-    nets = joined_nets(cell, net)
-    total = 0.0
-    for line in cell.lines:
-        kind = line[0].lower()
-        if kind == "c":
-            words = line.split()
-            if len(words) < 4:
-                raise BenchError(f"cannot read capacitor: {line}")
-            ends, value = words[1:3], phase.spice_number(words[3])
-        elif kind == "x":
-            _, nodes, model, parameters = phase.instance(line)
-            kind_of_mos = mos_kind(model)
-            if kind_of_mos and len(nodes) == 4:
-                if nodes[1] in nets:
-                    area = (phase.spice_number(parameters.get("w", "0")) * phase.spice_number(parameters.get("l", "0"))
-                            * phase.spice_number(parameters.get("m", "1")))
-                    if area <= 0:
-                        raise BenchError(f"MOS without w or l: {line}")
-                    total += SATURATED_GATE * OXIDE_CAPACITANCE[kind_of_mos] * area
-                continue
-            value = noise.capacitor_value(model.lower(), parameters, factor)
-            if value is None:
-                continue
-            ends = nodes[:2]
-        else:
-            continue
-        inside = [end in nets for end in ends]
-        if any(inside) and not all(inside):
-            total += value
-    return total
-
-
-def switch_capacitance(cells, switch, factor):
-    """The largest of the switch's capacitance alternatives, each a sum over (cell, net) pairs."""
-    values = []
-    for alternative in switch.capacitance:
-        total = switch.extra_capacitance
-        for cell_name, net in alternative:
-            cell = cells.get(cell_name)
-            if cell is None:
-                raise BenchError(f"the netlist has no {cell_name}")
-            if not phase.uses_net(cell, net) and net not in cell.ports:
-                raise BenchError(f"{cell_name} has no net {net}")
-            total += net_capacitance(cell, net, factor)
-        values.append(total)
-    value = max(values)
-    if not value > 0:
-        raise BenchError(f"{switch.name}: no capacitance found")
-    return value
-
-
 # Figures
 
 def on_resistance(far_volts, probe_volts, currents):
@@ -281,6 +186,20 @@ def on_resistance(far_volts, probe_volts, currents):
     if resistance <= 0:
         raise BenchError(f"current runs against the voltage ({resistance:.4g} ohm)")
     return resistance
+
+
+def node_capacitance(imaginary_current, frequency=CAPACITANCE_FREQUENCY):
+    """Capacitance of a node from the imaginary part of the current in the 1 V source that drives it.
+
+    ngspice counts a source's current from its positive terminal through the source, so a capacitor
+    to ground gives a negative imaginary part.
+    """
+    if not math.isfinite(imaginary_current):
+        raise BenchError(f"non-finite node current {imaginary_current}")
+    capacitance = -imaginary_current / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise BenchError(f"node current {imaginary_current:.4g} A gives no capacitance")
+    return capacitance
 
 
 def worst(rows):
@@ -422,9 +341,8 @@ def measure_dc(simulator, cells, cell_name, state, switches, inputs, defaults, o
     return results
 
 
-def amplifier_operating_point(simulator, cells):
-    """Node voltages of the amplifier in phi1e, inputs at VCMI and outputs at VCM as the stage holds them."""
-    settings = simulator.settings
+def open_amplifier(settings, cells):
+    """The amplifier with its inner nets as ports, written beside the decks."""
     amplifier = cells.get("amplifier")
     if amplifier is None:
         raise BenchError("the netlist has no amplifier")
@@ -434,6 +352,13 @@ def amplifier_operating_point(simulator, cells):
     variants = os.path.join(settings.folder, "amplifier_open.spice")
     with open(variants, "w") as handle:
         handle.write(text)
+    return variants, ports
+
+
+def amplifier_operating_point(simulator, cells):
+    """Node voltages of the amplifier in phi1e, inputs at VCMI and outputs at VCM as the stage holds them."""
+    settings = simulator.settings
+    variants, ports = open_amplifier(settings, cells)
     renamed = {"vss": "0", "inp": "vcmi", "inn": "vcmi", "outp": "vcm", "outn": "vcm"}
     body = (phase.supplies(settings) + "\n* phases\n" + rail_sources(amplifier_inputs("phi1e")) + "\n"
             + instance_line("amp", ports, "amplifier_open", renamed))
@@ -502,6 +427,81 @@ def measure_bootstrap(simulator, cells, switches):
     return results
 
 
+def measure_capacitances(simulator, cells, switches, operating, amplifier_body):
+    """Capacitance of every node that a switch charges, with the cells wired as in the stage.
+
+    Each node is driven in turn by its hold source with 1 V at 1 MHz while every other net is held, so
+    capacitors, gates and junctions of all cells count, and so do extracted parasitics. The held o1a and
+    o1b put the Miller capacitors whole on the outputs, as the first-stage short does in phi1e.
+    """
+    settings = simulator.settings
+    variants, amplifier_ports = open_amplifier(settings, cells)
+    instances = []
+    for side in ("p", "n"):
+        renamed = {"vss": "0", "vin": f"vin{side}"}
+        renamed.update({f"b{segment}": f"s{side}{segment}" for segment in SEGMENTS})
+        instances.append((f"track{side}", cells["bootstrap_switch"].ports, "bootstrap_switch", renamed))
+    instances.append(("caps", cells["cap_array"].ports, "cap_array", {"vss": "0"}))
+    instances.append(("dac", cells["dac_switches"].ports, "dac_switches", {"vss": "0"}))
+    instances.append(("amp", amplifier_ports, "amplifier_open", {"vss": "0", "inp": "xn", "inn": "xp"}))
+
+    defaults = {"vinp": 0.6, "vinn": 0.6}
+    defaults.update(dac_defaults())
+    defaults.update(amplifier_defaults())
+    capacitances = {}
+    for state in ("phi1e", "phi2_up", "phi2_down"):
+        nodes = []
+        for switch in switches:
+            if switch.stage_state == state:
+                nodes += [node for node in switch.nodes if node not in nodes]
+        if not nodes:
+            continue
+        chosen = [s for s in switches if s.cell == "dac_switches" and s.state == state]
+        holds = point_holds(chosen, defaults, operating, 0)
+        missing = [node for node in nodes if node not in holds]
+        if missing:
+            raise BenchError(f"nodes not held in {state}: {' '.join(missing)}")
+        inputs = {"phi1": False}
+        inputs.update(dac_inputs(state))
+        driven = set(holds) | set(inputs) | {"vdd", "0", "ibias", "fast", "strobe"}
+        for _, ports, _, renamed in instances:
+            check_driven(ports, renamed, driven)
+
+        body = (f"\n* supply and phases\nvsupply vdd 0 dc {{vdd}}\n{rail_sources(inputs)}\n{amplifier_body}"
+                "\n* held nets\n"
+                + "".join(f"vhold_{net} {net} 0 dc {level:.9g} ac 0\n" for net, level in holds.items())
+                + "\n* stage cells\n"
+                + "".join(instance_line(*instance) for instance in instances))
+        control = []
+        for node in nodes:
+            control += [f"alter @vhold_{node}[acmag]=1",
+                        f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}",
+                        f"let current_{node} = imag(i(vhold_{node}))",
+                        f"print current_{node}",
+                        f"alter @vhold_{node}[acmag]=0"]
+        output = simulator.run(f"capacitance_{state}", phase.deck(settings, f"stage node capacitances in {state}",
+                                                                  variants, body, "\n".join(control)))
+        values = phase.read_prints(output, [f"current_{node}" for node in nodes])
+        for node in nodes:
+            capacitances[(state, node)] = node_capacitance(values[f"current_{node}"])
+        progress(f"capacitances in {state}: "
+                 + ", ".join(f"{node} {capacitances[(state, node)] * 1e12:.3f} pF" for node in nodes))
+    return capacitances
+
+
+def switch_capacitance(switch, capacitances):
+    """The largest capacitance among the switch's nodes, plus the wiring outside the cells."""
+    values = []
+    for node in switch.nodes:
+        key = (switch.stage_state, node)
+        if key not in capacitances:
+            raise BenchError(f"{switch.name}: no capacitance measured on {node} in {switch.stage_state}")
+        values.append(capacitances[key])
+    if not values:
+        raise BenchError(f"{switch.name} names no node")
+    return max(values) + switch.extra_capacitance
+
+
 def measure_all(simulator, cells):
     switches = stage_switches()
     operating = amplifier_operating_point(simulator, cells)
@@ -529,7 +529,11 @@ def measure_all(simulator, cells):
     missing = [switch.name for switch in switches if switch.name not in measured]
     if missing:
         raise BenchError(f"not measured: {' '.join(missing)}")
-    return results
+
+    # measure the charged nodes
+    capacitances = measure_capacitances(simulator, cells, switches, operating, amplifier_body)
+    return [(switch, level, resistance, switch_capacitance(switch, capacitances))
+            for switch, level, resistance in results]
 
 
 def main():
@@ -543,13 +547,10 @@ def main():
         for name in ("bootstrap_switch", "cap_array", "dac_switches", "amplifier"):
             if name not in cells:
                 raise BenchError(f"the netlist has no {name}")
-        with open(settings.header) as handle:
-            factor = noise.cap_factor(handle.read())
 
         simulator = phase.Simulator(settings)
         rows = []
-        for switch, level, resistance in measure_all(simulator, cells):
-            capacitance = switch_capacitance(cells, switch, factor)
+        for switch, level, resistance, capacitance in measure_all(simulator, cells):
             time = switch.time(settings.period)
             rows.append({"name": switch.name, "cell": switch.cell, "state": switch.state, "level": level,
                          "ron": resistance, "c": capacitance, "time": time,

@@ -1,5 +1,6 @@
 """Switch bench figures against cases with known answers."""
 
+import math
 import os
 import sys
 
@@ -10,8 +11,7 @@ import amplify_phase as phase  # noqa: E402
 import switches  # noqa: E402
 from amplify_phase import BenchError  # noqa: E402
 
-SWITCH = switches.Switch("cf_reset_p", "dac_switches", "phi1e", "fp", "vcm", (0.6,), ((("cap_array", "fp"),),),
-                         periods=2)
+SWITCH = switches.Switch("cf_reset_p", "dac_switches", "phi1e", "fp", "vcm", (0.6,), ("fp",), periods=2)
 
 
 def row(name, ratio):
@@ -109,7 +109,7 @@ def test_wrong_step_fails(tmp_path):
         switches.resistance_from_table(table, SWITCH, 0, 0, 1)
 
 
-# Netlist rewriting and capacitance
+# Netlist rewriting
 
 CELLS = """
 .subckt gate_cell vdd vss phi a b c
@@ -117,12 +117,7 @@ XN1 a phi b vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 XP1 b phib a vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 XN2 a phi c vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XI1 phib phi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XR1 a za vss rppd w=2e-6 l=6e-6 m=1 b=0
-XC1 za c cap_cmim w=10e-6 l=10e-6 m=2
-XC2 a vss cparasitic C=20f
-XC3 b vss cparasitic C=7f
-XG1 vss a vss vss sg13_lv_pmos w=10u l=0.3u ng=2 m=1
-C9 za vss 3f
+XC1 a c cap_cmim w=10e-6 l=10e-6 m=2
 .ends
 """
 
@@ -135,6 +130,7 @@ def test_probe_moves_only_the_switch():
     assert "XN1 probe_a_b phi b vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1" in lines
     assert "XP1 b phib probe_a_b vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1" in lines
     assert "XN2 a phi c vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1" in lines
+    assert "XC1 a c cap_cmim w=10e-6 l=10e-6 m=2" in lines
 
 
 def test_absent_switch_or_net_fails():
@@ -145,32 +141,45 @@ def test_absent_switch_or_net_fails():
         switches.probe_variant(cell, "probed", [], exposed=("tail",))
 
 
-def test_net_capacitance():
-    cell = phase.read_subckts(CELLS)["gate_cell"]
-    cmim = 2 * (1.5e-15 * 1.1 * 100 + 40e-18 * 40)
-    gate = 2 / 3 * switches.OXIDE_CAPACITANCE["pmos"] * 10e-6 * 0.3e-6
-    expected = cmim + 20e-15 * 1.1 + 3e-15 + gate
-    value = switches.net_capacitance(cell, "a", 1.1)
-    print(f"net a: {value * 1e15:.2f} fF, gate {gate * 1e15:.2f} fF")
-    assert value == pytest.approx(expected, rel=1e-9)
-    assert switches.net_capacitance(cell, "b", 1.0) == pytest.approx(7e-15, rel=1e-9)
+# Node capacitance
+
+def test_known_capacitance():
+    # 1 V at 1 MHz on 3 pF draws 18.85 uA, which the source reports as a negative imaginary current
+    current = -2 * math.pi * 1e6 * 3e-12
+    capacitance = switches.node_capacitance(current)
+    print(f"{current * 1e6:.3f} uA at 1 MHz: {capacitance * 1e12:.4f} pF")
+    assert capacitance == pytest.approx(3e-12, rel=1e-9)
+    assert switches.node_capacitance(current, 2e6) == pytest.approx(1.5e-12, rel=1e-9)
 
 
-def test_capacitance_takes_the_larger_side():
-    cells = phase.read_subckts(CELLS)
-    switch = switches.Switch("x", "gate_cell", "on", "a", "b", (0.6,), ((("gate_cell", "b"),), (("gate_cell", "a"),)),
-                             periods=2, extra_capacitance=1e-15)
-    larger = switches.net_capacitance(cells["gate_cell"], "a", 1.0) + 1e-15
-    assert switches.switch_capacitance(cells, switch, 1.0) == pytest.approx(larger, rel=1e-9)
-    switch.capacitance = ((("gate_cell", "a"),), (("gate_cell", "b"),))
-    assert switches.switch_capacitance(cells, switch, 1.0) == pytest.approx(larger, rel=1e-9)
+def test_inductive_or_broken_current_fails():
+    with pytest.raises(BenchError):
+        switches.node_capacitance(2 * math.pi * 1e6 * 3e-12)
+    with pytest.raises(BenchError):
+        switches.node_capacitance(0.0)
+    with pytest.raises(BenchError):
+        switches.node_capacitance(float("nan"))
+
+
+def test_capacitance_takes_the_larger_node():
+    switch = switches.Switch("input_b0", "bootstrap_switch", "phi1", "vin", "b0", (0.4,), ("sp0", "sn0"),
+                             periods=2.5, extra_capacitance=1e-15)
+    assert switch.stage_state == "phi2_up"
+    for values in ((0.50e-12, 0.52e-12), (0.52e-12, 0.50e-12)):
+        measured = {("phi2_up", "sp0"): values[0], ("phi2_up", "sn0"): values[1]}
+        assert switches.switch_capacitance(switch, measured) == pytest.approx(0.521e-12, rel=1e-9)
+
+
+def test_unmeasured_node_fails():
+    with pytest.raises(BenchError):
+        switches.switch_capacitance(SWITCH, {("phi2_up", "fp"): 1e-12})
 
 
 # Bench set-up
 
 def test_conflicting_holds_fail():
-    first = switches.Switch("one", "dac_switches", "phi2_up", "fp", "outp", (0.4,), (), periods=4)
-    second = switches.Switch("two", "dac_switches", "phi2_up", "outp", "vcm", (0.6,), (), periods=2)
+    first = switches.Switch("one", "dac_switches", "phi2_up", "fp", "outp", (0.4,), ("fp",), periods=4)
+    second = switches.Switch("two", "dac_switches", "phi2_up", "outp", "vcm", (0.6,), ("outp",), periods=2)
     with pytest.raises(BenchError):
         switches.point_holds([first, second], {}, {}, 0)
     holds = switches.point_holds([first], {"vcm": "vcm_level"}, {"vcm_level": 0.61}, 0)
