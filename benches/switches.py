@@ -33,6 +33,7 @@ class Switch:
     periods: float = 0.0
     seconds: float = 0.0
     extra_capacitance: float = 0.0
+    series: bool = False
 
     def time(self, period):
         return self.periods * period if self.periods else self.seconds
@@ -82,9 +83,11 @@ def stage_switches():
                                (references[reference],), (plate,), seconds=DAC_SWITCHING))
 
     # short and refresh the amplifier
+    # A short between two equal nodes discharges their difference through both in series.
     switches.append(Switch("output_short", "amplifier", "phi1e", "outp", "outn", (0.6,), ("outp", "outn"),
-                           periods=3.5, extra_capacitance=OUTPUT_WIRING))
-    switches.append(Switch("first_stage_short", "amplifier", "phi1e", "o1a", "o1b", ("o1",), ("o1a",), periods=3.5))
+                           periods=3.5, extra_capacitance=OUTPUT_WIRING, series=True))
+    switches.append(Switch("first_stage_short", "amplifier", "phi1e", "o1a", "o1b", ("o1",), ("o1a", "o1b"),
+                           periods=3.5, series=True))
     for side in ("p", "n"):
         switches.append(Switch(f"cmfb_a{side}_out{side}", "amplifier", "phi2", f"a{side}", f"out{side}",
                                CMFB_OUTPUT_LEVELS, (f"a{side}",), periods=4))
@@ -490,16 +493,20 @@ def measure_capacitances(simulator, cells, switches, operating, amplifier_body):
 
 
 def switch_capacitance(switch, capacitances):
-    """The largest capacitance among the switch's nodes, plus the wiring outside the cells."""
+    """The largest capacitance among the switch's nodes, or both in series for a short, plus outside wiring."""
     values = []
     for node in switch.nodes:
         key = (switch.stage_state, node)
         if key not in capacitances:
             raise BenchError(f"{switch.name}: no capacitance measured on {node} in {switch.stage_state}")
-        values.append(capacitances[key])
+        values.append(capacitances[key] + switch.extra_capacitance)
     if not values:
         raise BenchError(f"{switch.name} names no node")
-    return max(values) + switch.extra_capacitance
+    if switch.series:
+        if len(values) != 2:
+            raise BenchError(f"{switch.name}: a short needs two nodes, not {len(values)}")
+        return values[0] * values[1] / (values[0] + values[1])
+    return max(values)
 
 
 def measure_all(simulator, cells):

@@ -170,6 +170,22 @@ def test_capacitance_takes_the_larger_node():
         assert switches.switch_capacitance(switch, measured) == pytest.approx(0.521e-12, rel=1e-9)
 
 
+def test_short_takes_both_nodes_in_series():
+    print("3 pF and 6 pF shorted together discharge through 2 pF")
+    switch = switches.Switch("output_short", "amplifier", "phi1e", "outp", "outn", (0.6,), ("outp", "outn"),
+                             periods=3.5, series=True)
+    for values in ((3e-12, 6e-12), (6e-12, 3e-12)):
+        measured = {("phi1e", "outp"): values[0], ("phi1e", "outn"): values[1]}
+        assert switches.switch_capacitance(switch, measured) == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_short_with_one_node_fails():
+    switch = switches.Switch("first_stage_short", "amplifier", "phi1e", "o1a", "o1b", ("o1",), ("o1a",),
+                             periods=3.5, series=True)
+    with pytest.raises(BenchError):
+        switches.switch_capacitance(switch, {("phi1e", "o1a"): 3e-12})
+
+
 def test_unmeasured_node_fails():
     with pytest.raises(BenchError):
         switches.switch_capacitance(SWITCH, {("phi2_up", "fp"): 1e-12})
