@@ -496,70 +496,6 @@ C {lab_pin.sym} 940 2200 0 0 {name=l310 lab=phi2}
 C {lab_pin.sym} 980 2230 0 1 {name=l311 lab=vss}
 C {lab_pin.sym} 980 2200 0 1 {name=l312 lab=vss}
 T {phi2 input, one small gate} 920 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 2200 0 0 {name=CW_o1a model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 2170 0 1 {name=l313 lab=o1a}
-C {lab_pin.sym} 1280 2230 0 1 {name=l314 lab=vss}
-T {wire estimate} 1240 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=CW_o1b model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 2170 0 1 {name=l315 lab=o1b}
-C {lab_pin.sym} 1600 2230 0 1 {name=l316 lab=vss}
-T {wire estimate} 1560 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 2200 0 0 {name=CW_outp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1920 2170 0 1 {name=l317 lab=outp}
-C {lab_pin.sym} 1920 2230 0 1 {name=l318 lab=vss}
-T {wire estimate} 1880 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2240 2200 0 0 {name=CW_outn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2240 2170 0 1 {name=l319 lab=outn}
-C {lab_pin.sym} 2240 2230 0 1 {name=l320 lab=vss}
-T {wire estimate} 2200 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2420 0 0 {name=CW_cmc model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 2390 0 1 {name=l321 lab=cmc}
-C {lab_pin.sym} 0 2450 0 1 {name=l322 lab=vss}
-T {wire estimate} -40 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 2420 0 0 {name=CW_ncm model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 2390 0 1 {name=l323 lab=ncm}
-C {lab_pin.sym} 320 2450 0 1 {name=l324 lab=vss}
-T {wire estimate} 280 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 2420 0 0 {name=CW_fa model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 2390 0 1 {name=l325 lab=fa}
-C {lab_pin.sym} 640 2450 0 1 {name=l326 lab=vss}
-T {wire estimate} 600 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 2420 0 0 {name=CW_fb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 960 2390 0 1 {name=l327 lab=fb}
-C {lab_pin.sym} 960 2450 0 1 {name=l328 lab=vss}
-T {wire estimate} 920 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 2420 0 0 {name=CW_tail model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 2390 0 1 {name=l329 lab=tail}
-C {lab_pin.sym} 1280 2450 0 1 {name=l330 lab=vss}
-T {wire estimate} 1240 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2420 0 0 {name=CW_vcmi model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 2390 0 1 {name=l331 lab=vcmi}
-C {lab_pin.sym} 1600 2450 0 1 {name=l332 lab=vss}
-T {wire estimate} 1560 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 2420 0 0 {name=CW_cmp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 2390 0 1 {name=l333 lab=cmp}
-C {lab_pin.sym} 1920 2450 0 1 {name=l334 lab=vss}
-T {wire estimate} 1880 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2240 2420 0 0 {name=CW_pb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2240 2390 0 1 {name=l335 lab=pb}
-C {lab_pin.sym} 2240 2450 0 1 {name=l336 lab=vss}
-T {wire estimate} 2200 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2640 0 0 {name=CW_phi1eb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 2610 0 1 {name=l337 lab=phi1eb}
-C {lab_pin.sym} 0 2670 0 1 {name=l338 lab=vss}
-T {wire estimate} -40 2690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 2640 0 0 {name=CW_phi2b model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 320 2610 0 1 {name=l339 lab=phi2b}
-C {lab_pin.sym} 320 2670 0 1 {name=l340 lab=vss}
-T {wire estimate} 280 2690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 2640 0 0 {name=CW_inp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 2610 0 1 {name=l341 lab=inp}
-C {lab_pin.sym} 640 2670 0 1 {name=l342 lab=vss}
-T {wire estimate} 600 2690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 2640 0 0 {name=CW_inn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 2610 0 1 {name=l343 lab=inn}
-C {lab_pin.sym} 960 2670 0 1 {name=l344 lab=vss}
-T {wire estimate} 920 2690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=MPI4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2890 0 1 {name=l346 lab=phi1ed}
 C {lab_pin.sym} -20 2860 0 0 {name=l347 lab=phi1ei}
@@ -620,11 +556,3 @@ C {lab_pin.sym} 300 3080 0 0 {name=l383 lab=phi1eb}
 C {lab_pin.sym} 340 3050 0 1 {name=l384 lab=cmp}
 C {lab_pin.sym} 340 3080 0 1 {name=l385 lab=vdd}
 T {cmc to its bias in phi1e} 280 3130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 3080 0 0 {name=CW_phi1ed model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 3050 0 1 {name=l386 lab=phi1ed}
-C {lab_pin.sym} 640 3110 0 1 {name=l387 lab=vss}
-T {wire estimate} 600 3130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 3080 0 0 {name=CW_phi2d model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 960 3050 0 1 {name=l388 lab=phi2d}
-C {lab_pin.sym} 960 3110 0 1 {name=l389 lab=vss}
-T {wire estimate} 920 3130 0 0 0.2 0.2 {}
