@@ -9,9 +9,9 @@ CONFIG := signoff/mobshift.toml
 
 export PDK_ROOT
 
-.PHONY: all setup netlists clockgen levels test check stage signoff clean
+.PHONY: all setup netlists clockgen layout layout-png levels test check stage signoff clean
 
-all: netlists clockgen
+all: netlists clockgen layout
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,17 @@ build/clockgen/clockgen.v: rtl/clockgen.sv scripts/synth_clockgen.ys
 build/clockgen/clockgen.spice: build/clockgen/clockgen.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 	  --include $(STDCELL)/spice/sg13g2_stdcell.spice
+
+layout: build/layout/amplifier.gds
+
+# draw the amplifier from the kit's PCells
+build/layout/amplifier.gds: layout/amplifier.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/amplifier.py
+
+# picture of the drawn amplifier for the documents
+layout-png: build/layout/amplifier.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
 # regenerate the committed bench inputs
 levels:
