@@ -158,13 +158,13 @@ C {lab_pin.sym} -20 660 0 0 {name=l90 lab=inn}
 C {lab_pin.sym} 20 630 0 1 {name=l91 lab=tail}
 C {lab_pin.sym} 20 660 0 1 {name=l92 lab=tail}
 T {gm 4.6 mS at ss_hot} -40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 660 0 0 {name=MN1A l=0.5u w=150u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 660 0 0 {name=MN1A l=0.5u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 630 0 1 {name=l93 lab=fa}
 C {lab_pin.sym} 300 660 0 0 {name=l94 lab=nb}
 C {lab_pin.sym} 340 690 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 340 660 0 1 {name=l96 lab=vss}
 T {fixed sink 320 uA} 280 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MN2A l=0.5u w=150u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=MN2A l=0.5u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 630 0 1 {name=l97 lab=fb}
 C {lab_pin.sym} 620 660 0 0 {name=l98 lab=nb}
 C {lab_pin.sym} 660 690 0 1 {name=l99 lab=vss}
