@@ -29,8 +29,8 @@ TRANSISTORS = {
     "XMPT": ("p", "tail", "pb", "vdd", "vdd", 280, 0.5, 28),
     "XMP1": ("p", "fa", "inp", "tail", "tail", 160, 0.15, 16),
     "XMP2": ("p", "fb", "inn", "tail", "tail", 160, 0.15, 16),
-    "XMN1A": ("n", "fa", "nb", "vss", "vss", 150, 0.5, 10),
-    "XMN2A": ("n", "fb", "nb", "vss", "vss", 150, 0.5, 10),
+    "XMN1A": ("n", "fa", "nb", "vss", "vss", 150, 0.5, 15),
+    "XMN2A": ("n", "fb", "nb", "vss", "vss", 150, 0.5, 15),
     "XMN1B": ("n", "fa", "ncm", "vss", "vss", 100, 0.5, 10),
     "XMN2B": ("n", "fb", "ncm", "vss", "vss", 100, 0.5, 10),
     "XMN3": ("n", "o1a", "ncas", "fa", "vss", 96, 0.8, 8),
@@ -348,17 +348,15 @@ class Floorplan:
         self.rows = []
         self.names = set()
 
-    def part(self, name, index, parts):
-        """One of parts equal slices of a transistor, as its own PCell."""
+    def part(self, name, index, count):
+        """A slice of count fingers of a transistor, as its own PCell."""
         model, drain, gate, source, bulk, width, length, fingers = TRANSISTORS[name]
-        if fingers % parts:
-            raise RuntimeError(f"{name}: {fingers} fingers do not split in {parts}")
         self.names.add(name)
         return transistor(self.drawing, f"{name}_{index}", model, (drain, gate, source, bulk),
-                          width / parts, length, fingers // parts)
+                          width * count / fingers, length, count)
 
     def device(self, name):
-        return self.part(name, 1, 1)
+        return self.part(name, 1, TRANSISTORS[name][7])
 
     def resistor(self, name, index=1, parts=1):
         """One of parts equal segments in series; the inner joints get their own nets."""
@@ -380,8 +378,16 @@ class Floorplan:
 
 
 def halves(plan, a, b):
-    """Two devices split in halves as A B | B A."""
-    return [plan.part(a, 1, 2), plan.part(b, 1, 2)], [plan.part(b, 2, 2), plan.part(a, 2, 2)]
+    """Two devices split in halves as A B | B A.
+
+    An odd finger count puts the extra finger in the left half of both devices, because wider
+    fingers than the mirror reference's would change the mirror ratio.
+    """
+    fingers = TRANSISTORS[a][7]
+    if TRANSISTORS[b][7] != fingers:
+        raise RuntimeError(f"{a} and {b} differ in fingers")
+    left, right = (fingers + 1) // 2, fingers // 2
+    return [plan.part(a, 1, left), plan.part(b, 1, left)], [plan.part(b, 2, right), plan.part(a, 2, right)]
 
 
 def mirrored(plan, pairs):
@@ -428,8 +434,9 @@ def build():
     # first-stage sources, cascodes and tail
     source_left, source_right = halves(plan, "XMP3", "XMP4")
     cascode_left, cascode_right = halves(plan, "XMP5", "XMP6")
-    plan.row(cascode_left + source_left + [plan.part("XMPT", 1, 2)],
-             right=[plan.part("XMPT", 2, 2)] + source_right + cascode_right)
+    tail = TRANSISTORS["XMPT"][7] // 2
+    plan.row(cascode_left + source_left + [plan.part("XMPT", 1, tail)],
+             right=[plan.part("XMPT", 2, tail)] + source_right + cascode_right)
 
     # input pair, A B B A in groups of four with a dummy at each end
     _, _, _, _, _, width, length, fingers = TRANSISTORS["XMP1"]
@@ -439,7 +446,7 @@ def build():
     pair = []
     for letter in pattern:
         count[letter] += 1
-        pair.append(plan.part("XMP1" if letter == "A" else "XMP2", count[letter], units))
+        pair.append(plan.part("XMP1" if letter == "A" else "XMP2", count[letter], 2))
     edge = [dummy(draw, f"XDP{index}", "p", "tail", width / units, length, 2) for index in (1, 2)]
     plan.row([edge[0]] + pair[:len(pair) // 2], right=pair[len(pair) // 2:] + [edge[1]])
 
