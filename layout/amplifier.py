@@ -136,6 +136,9 @@ COLUMN_PITCH = 1.2
 COLUMN_WIDTH = 0.4
 VIA = 0.19
 
+# supply and tail wiring: track width and Metal5 column width (um)
+WIDE = {"vdd": (1.0, 2.0), "vss": (1.0, 2.0), "tail": (1.0, 2.0)}
+
 
 def dbu(value):
     return int(round(value * 1000))
@@ -268,12 +271,17 @@ def transistor(drawing, name, model, nets, width, length, fingers):
     if model == "p":
         drawing.box(cell, "NWell", -0.31, tap_bottom - 0.24, right + 0.31, finger_width + 0.31)
 
-    # drop points, one column each
+    # place drops, repeated along the cell on supply and tail terminals
     terminals = []
+    period = 4 * DROP_PITCH
     for slot, (net, rail_span) in enumerate(((source, source_rail), (drain, drain_rail),
                                              (gate, gate_bar), (bulk, tap_rail))):
         x = 0.3 + slot * DROP_PITCH
-        terminals.append((net, x, sum(rail_span) / 2, True))
+        while True:
+            terminals.append((net, x, sum(rail_span) / 2, True))
+            x += period
+            if net not in WIDE or x > right - 0.2:
+                break
     return Block(cell, terminals)
 
 
@@ -521,19 +529,21 @@ def route(plan):
         for net in list(spans):
             if net in columns:
                 low, high = spans[net]
-                spans[net] = (min(low, columns[net]), max(high, columns[net]))
+                half = WIDE[net][1] / 2 if net in WIDE else 0
+                spans[net] = (min(low, columns[net] - half), max(high, columns[net] + half))
         levels = pack(spans)
-        if levels and (max(levels.values()) + 1) * TRACK_PITCH + 1.0 > channel["top"] - channel["bottom"]:
-            raise RuntimeError(f"channel {index} needs {max(levels.values()) + 1} tracks")
+        needed = max(levels.values(), default=-1) + 1.5
+        if needed * TRACK_PITCH + 1.0 > channel["top"] - channel["bottom"]:
+            raise RuntimeError(f"channel {index} needs {needed} tracks")
         track_y = {}
         for net, level in levels.items():
             y = channel["top"] - 0.5 - level * TRACK_PITCH
             track_y[net] = y
-            width = TRACK_WIDTH
+            width = WIDE[net][0] if net in WIDE else TRACK_WIDTH
             low, high = spans[net]
             draw.box(top, "Metal4", low - 0.25, y - width / 2, high + 0.25, y + width / 2)
             if net in columns:
-                draw.square(top, "Via4", columns[net], y, VIA)
+                via_array(draw, top, "Via4", columns[net], y, WIDE[net] if net in WIDE else (TRACK_WIDTH, COLUMN_WIDTH))
             if net not in labelled:
                 labelled[net] = (low, y)
         for net, x, start, needs_via in channel["drops"]:
@@ -546,7 +556,9 @@ def route(plan):
 
     for net, x in columns.items():
         heights = [channel["tracks"][net] for channel in channels if net in channel["tracks"]]
-        draw.box(top, "Metal5", x - COLUMN_WIDTH / 2, min(heights) - 0.25, x + COLUMN_WIDTH / 2, max(heights) + 0.25)
+        width = WIDE[net][1] if net in WIDE else COLUMN_WIDTH
+        overhang = WIDE[net][0] / 2 if net in WIDE else 0.25
+        draw.box(top, "Metal5", x - width / 2, min(heights) - overhang, x + width / 2, max(heights) + overhang)
 
     # pins and labels on the tracks
     for net in PORTS + PROBED:
@@ -557,15 +569,31 @@ def route(plan):
         top.shapes(draw.index["Metal4.text"]).insert(pya.Text(net, pya.Trans(dbu(x + 0.1), dbu(y))))
 
 
+def via_array(draw, cell, layer, x, y, size):
+    """Vias at 0.5 um pitch where a track of the given height meets a column of the given width."""
+    height, width = size
+    rows = max(1, int((height - 0.2) / 0.5) + 1)
+    columns = max(1, int((width - 0.2) / 0.5) + 1)
+    for row in range(rows):
+        for column in range(columns):
+            draw.square(cell, layer, x + (column - (columns - 1) / 2) * 0.5, y + (row - (rows - 1) / 2) * 0.5, VIA)
+
+
 def track_count_estimate(items):
-    return len({terminal[0] for block, _ in items for terminal in block.terminals}) + 2
+    nets = {terminal[0] for block, _ in items for terminal in block.terminals}
+    return len(nets) + len(nets & set(WIDE)) + 2
 
 
 def pack(spans):
-    """Left-edge packing of net spans onto shared track levels."""
+    """Left-edge packing of net spans onto shared track levels; a wide net takes two levels alone."""
     levels = {}
     ends = []
+    for net in sorted(set(spans) & set(WIDE)):
+        levels[net] = len(ends) + 0.5
+        ends += [float("inf"), float("inf")]
     for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        if net in WIDE:
+            continue
         for level, end in enumerate(ends):
             if low > end + 1.0:
                 ends[level] = high
@@ -589,27 +617,30 @@ def place_columns(channels, nets):
     taken = {}
     columns = {}
 
-    def free(slot):
-        return all(abs(slot - other) >= COLUMN_PITCH - 1e-6 for other in taken)
+    def reach(net):
+        return 2 * COLUMN_PITCH if net in WIDE else COLUMN_PITCH
 
-    def nearest(x, symmetric=False):
+    def free(slot, net):
+        return all(abs(slot - other) >= max(reach(net), reach(owner)) - 1e-6 for other, owner in taken.items())
+
+    def nearest(x, net, partner=None):
         step = 0
         while True:
             for slot in (x + step * COLUMN_PITCH, x - step * COLUMN_PITCH):
-                if free(slot) and (not symmetric or (free(-slot) and abs(slot) >= COLUMN_PITCH)):
+                if free(slot, net) and (partner is None or (free(-slot, partner) and abs(slot) >= COLUMN_PITCH)):
                     return slot
             step += 1
 
     for a, b in PAIRS:
         if a in wanted and b in wanted:
             x = round(min(wanted[a], -wanted[b], key=abs) / COLUMN_PITCH) * COLUMN_PITCH
-            slot = nearest(x, symmetric=True)
+            slot = nearest(x, a, partner=b)
             columns[a], columns[b] = slot, -slot
             taken[slot] = a
             taken[-slot] = b
-    for net in sorted(wanted, key=lambda name: wanted[name]):
+    for net in sorted(wanted, key=lambda name: (name not in WIDE, wanted[name])):
         if net not in columns:
-            slot = nearest(round(wanted[net] / COLUMN_PITCH) * COLUMN_PITCH)
+            slot = nearest(round(wanted[net] / COLUMN_PITCH) * COLUMN_PITCH, net)
             columns[net] = slot
             taken[slot] = net
     return columns
