@@ -94,7 +94,7 @@ def main():
         with open(variants, "w") as handle:
             handle.write(text)
 
-        # operating point with the outputs servoed to vcm
+        # find the operating point with the outputs servoed to vcm
         simulator = phase.Simulator(settings)
         body = phase.supplies(settings) + phase.clocks_held() + closing() + phase.start_servo()
         deck = phase.deck(settings, "amplifier alone, start-up point", variants, body, "op\n" + phase.print_nodes())
@@ -102,7 +102,7 @@ def main():
         holds = {node: start[node] for node in phase.HOLD_NODES}
         progress("held at " + ", ".join(f"{node} {value:.4f} V" for node, value in holds.items()))
 
-        # loop broken at the outputs
+        # break the loop at the outputs
         text = simulator.run("loop_dm", loop_deck(settings, variants, holds))
         error = phase.operating_point_error(text, start)
         progress(f"held operating point within {error * 1e3:.1f} mV of the start point")

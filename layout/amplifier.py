@@ -218,7 +218,7 @@ def transistor(drawing, name, model, nets, width, length, fingers):
     right = max(device_right, 4 * DROP_PITCH + 0.2)
     rail = 0.3
 
-    # source and drain rails above the device
+    # draw source and drain rails above the device
     drain_rail = (finger_width + 0.35, finger_width + 0.35 + rail)
     source_rail = (finger_width + 0.95, finger_width + 0.95 + rail)
     for index, strip in enumerate(strips):
@@ -230,7 +230,7 @@ def transistor(drawing, name, model, nets, width, length, fingers):
     for low, high in (drain_rail, source_rail):
         drawing.box(cell, "Metal2", 0, low, right, high)
 
-    # gate strap and contacts below the device
+    # strap and contact the gates below the device
     strap = (-0.65, -0.3)
     first, last = poly[0][0], poly[-1][2]
     strap_left = min(first, (first + poly[0][2]) / 2 - 0.18)
@@ -251,7 +251,7 @@ def transistor(drawing, name, model, nets, width, length, fingers):
         drawing.square(cell, "Via1", x, sum(gate_bar) / 2, VIA)
     drawing.box(cell, "Metal2", 0, gate_bar[0], right, gate_bar[1])
 
-    # bulk tap below the gate
+    # tap the bulk below the gate
     if model == "n":
         tap = drawing.pcell("ptap1", {"w": number(right) + "u", "l": "0.78u"})
         tap_bottom = -1.95
@@ -315,12 +315,12 @@ def capacitor(drawing, name, nets, side, units):
         for row in range(rows):
             cell.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(dbu(column * pitch), dbu(row * pitch))))
 
-    # bottom plate with a via landing below the units
+    # extend the bottom plate below the units for its vias
     extent_x = (columns - 1) * pitch + side
     extent_y = (rows - 1) * pitch + side
     drawing.box(cell, "Metal5", -0.6, -3.0, extent_x + 0.6, extent_y + 0.6)
 
-    # top plates joined over the gaps
+    # join the top plates over the gaps
     for column in range(columns):
         for row in range(rows):
             x, y = column * pitch, row * pitch
@@ -329,7 +329,7 @@ def capacitor(drawing, name, nets, side, units):
             if row + 1 < rows:
                 drawing.box(cell, "TopMetal1", x + side / 2 - 1, y + side - 0.65, x + side / 2 + 1, y + pitch + 0.65)
 
-    # top plate brought out below the plate to a Metal5 island
+    # bring the top plate out below the plate to a Metal5 island
     exit_x = extent_x - 1.6
     drawing.box(cell, "TopMetal1", exit_x - 1, -7.0, exit_x + 1, 0.65)
     drawing.square(cell, "TopVia1", exit_x, -6.0, 0.42)
@@ -408,45 +408,45 @@ def build():
     plan = Floorplan()
     draw = plan.drawing
 
-    # bias, replica and clock buffers
+    # place bias, replica and clock buffers
     plan.row([plan.device(name) for name in ("XMN0", "XMNL1", "XMNL2", "XMNS1", "XMNB", "XMNC1", "XMNC2", "XMNPC",
                                               "XMNC5", "XMNC6", "XMND", "XMXC", "XMNR1", "XMNR2", "XMNS2")])
     plan.row([plan.device(name) for name in ("XMNI1", "XMNI4", "XMNI5", "XMNI3", "XMNI2", "XMNI6", "XMNI7")])
 
-    # fold sinks
+    # place the fold sinks
     outer_left, outer_right = halves(plan, "XMN1B", "XMN2B")
     inner_left, inner_right = halves(plan, "XMN1A", "XMN2A")
     plan.row(outer_left + inner_left, right=inner_right + outer_right)
 
-    # cascodes and common-mode sense
+    # place cascodes and common-mode sense
     left, right = halves(plan, "XMN3", "XMN4")
     plan.row([plan.device("XMX1")] + left, right=right + [plan.device("XMX2")])
 
-    # second stage
+    # place the second stage
     cascode_left, cascode_right = halves(plan, "XMN5C", "XMN6C")
     driver_left, driver_right = halves(plan, "XMN5", "XMN6")
     plan.row(cascode_left + driver_left, right=driver_right + cascode_right)
 
-    # n switches
+    # place n switches
     left, right = mirrored(plan, [("XT1PN", "XT1NN"), ("XT2PN", "XT2NN"), ("XT3PN", "XT3NN"), ("XT4PN", "XT4NN")])
     plan.row(left, [plan.device("XTON"), plan.device("XTSN"), plan.device("XT5N")], right)
 
-    # p switches
+    # place p switches
     left, right = mirrored(plan, [("XT1PP", "XT1NP"), ("XT2PP", "XT2NP"), ("XT3PP", "XT3NP"), ("XT4PP", "XT4NP")])
     plan.row(left, [plan.device("XTOP"), plan.device("XTSP"), plan.device("XT5P")], right)
 
-    # second-stage loads
+    # place second-stage loads
     left, right = halves(plan, "XMP7", "XMP8")
     plan.row(left, right=right)
 
-    # first-stage sources, cascodes and tail
+    # place first-stage sources, cascodes and tail
     source_left, source_right = halves(plan, "XMP3", "XMP4")
     cascode_left, cascode_right = halves(plan, "XMP5", "XMP6")
     tail = TRANSISTORS["XMPT"][7] // 2
     plan.row(cascode_left + source_left + [plan.part("XMPT", 1, tail)],
              right=[plan.part("XMPT", 2, tail)] + source_right + cascode_right)
 
-    # input pair, A B B A in groups of four with a dummy at each end
+    # place the input pair as A B B A groups with a dummy at each end
     _, _, _, _, _, width, length, fingers = TRANSISTORS["XMP1"]
     units = fingers // 2
     pattern = "ABBA" * (units // 2)
@@ -458,17 +458,17 @@ def build():
     edge = [dummy(draw, f"XDP{index}", "p", "tail", width / units, length, 2) for index in (1, 2)]
     plan.row([edge[0]] + pair[:len(pair) // 2], right=pair[len(pair) // 2:] + [edge[1]])
 
-    # bias and common-mode p devices, clock buffers
+    # place bias and common-mode p devices, clock buffers
     plan.row([plan.device(name) for name in ("XMP0", "XMPN", "XMPC", "XMPC1", "XMPC2", "XMPC3", "XMPD", "XMPQ",
                                               "XMPS", "XMPR")])
     plan.row([plan.device(name) for name in ("XMPI1", "XMPI4", "XMPI5", "XMPI3", "XMPI2", "XMPI6", "XMPI7")])
 
-    # resistors
+    # place resistors
     plan.row([plan.resistor("XRZA")] + [plan.resistor("XRR1")] + [plan.resistor("XRR2", index, 3)
                                                                   for index in (1, 2, 3)],
              right=[plan.resistor("XRZB")])
 
-    # capacitors
+    # place capacitors
     plan.row([plan.capacitor("XCCA"), plan.capacitor("XCSP"), plan.capacitor("XCRP")],
              [plan.capacitor("XCX"), plan.capacitor("XCV")],
              [plan.capacitor("XCRN"), plan.capacitor("XCSN"), plan.capacitor("XCCB")])
@@ -511,7 +511,7 @@ def route(plan):
         channels.append({"bottom": channel_bottom, "top": y - 1.0, "drops": row_drops})
         y = row_bottom + max(block.top for block, _ in items) + 1.0
 
-    # nets reached from more than one channel get a Metal5 column
+    # give nets reached from more than one channel a Metal5 column
     used = {}
     for index, channel in enumerate(channels):
         for net, x, _, _ in channel["drops"]:
@@ -519,7 +519,7 @@ def route(plan):
     spread = {net for net, where in used.items() if len(where) > 1}
     columns = place_columns(channels, spread)
 
-    # tracks: one per net per channel, packed left to right
+    # pack tracks, one per net in each channel
     labelled = {}
     for index, channel in enumerate(channels):
         spans = {}
@@ -560,7 +560,7 @@ def route(plan):
         overhang = WIDE[net][0] / 2 if net in WIDE else 0.25
         draw.box(top, "Metal5", x - width / 2, min(heights) - overhang, x + width / 2, max(heights) + overhang)
 
-    # pins and labels on the tracks
+    # label ports and probed nets on their tracks
     for net in PORTS + PROBED:
         if net not in labelled:
             raise RuntimeError(f"net {net} has no track to label")

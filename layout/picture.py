@@ -16,7 +16,7 @@ if os.path.isfile(LAYER_PROPERTIES):
 view.max_hier()
 view.zoom_fit()
 
-# hide fill-free helper layers that only clutter the picture
+# hide heat and text marker layers
 for layer in view.each_layer():
     if layer.source_layer in (51, 52, 63):
         layer.visible = False
