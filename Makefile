@@ -56,6 +56,7 @@ test: all
 
 # tests, the whole sign-off, and what is still open
 check: test
+	signoff run signoff/amplifier.toml
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
