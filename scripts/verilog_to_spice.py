@@ -94,12 +94,26 @@ def resolve(aliases, ports):
     return find
 
 
+# estimated wire load of a routed net: a base plus a share for each pin on it
+WIRE_BASE_FF = 1.0
+WIRE_PER_PIN_FF = 0.5
+
+
+def wire_loads(pin_counts):
+    lines = []
+    for net in sorted(pin_counts):
+        load = WIRE_BASE_FF + WIRE_PER_PIN_FF * pin_counts[net]
+        lines.append(f"xwire_{net} {net} vss cparasitic C={load:g}f")
+    return lines
+
+
 def to_spice(verilog_text, library_text, supply=("VDD", "VSS"), title=None):
     name, ports, aliases, instances = parse_module(verilog_text)
     cell_pins = read_cell_pins(library_text)
     find = resolve(aliases, set(ports))
 
     lines = [f"* {title or name}", f".subckt {name} vdd vss {' '.join(ports)}"]
+    pin_counts = {}
     for cell, instance, pins in instances:
         if cell not in cell_pins:
             raise NetlistError(f"{instance}: cell {cell} is not in the library")
@@ -111,12 +125,14 @@ def to_spice(verilog_text, library_text, supply=("VDD", "VSS"), title=None):
                 nodes.append("vss")
             elif pin in pins:
                 nodes.append(find(pins[pin]))
+                pin_counts[nodes[-1]] = pin_counts.get(nodes[-1], 0) + 1
             else:
                 raise NetlistError(f"{instance}: pin {pin} of {cell} is not connected")
         extra = set(pins) - set(cell_pins[cell])
         if extra:
             raise NetlistError(f"{instance}: {cell} has no pin {sorted(extra)}")
         lines.append(f"x{instance.strip('_')} {' '.join(nodes)} {cell}")
+    lines += wire_loads(pin_counts)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n", len(instances)
 

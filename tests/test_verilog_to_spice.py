@@ -38,6 +38,17 @@ def test_pins_follow_the_library_order():
     assert "x2 y n1 vdd vss sg13g2_inv_1" in lines
 
 
+def test_every_signal_net_gets_its_wire_load():
+    print("n1 touches two pins, a one, and the supplies get none")
+    text, _ = v2s.to_spice(VERILOG, LIBRARY)
+    lines = text.splitlines()
+    assert "xwire_n1 n1 vss cparasitic C=2f" in lines
+    assert "xwire_a a vss cparasitic C=1.5f" in lines
+    assert "xwire_y y vss cparasitic C=1.5f" in lines
+    assert not any(line.startswith(("xwire_vdd", "xwire_vss")) for line in lines)
+    assert lines[-1] == ".ends top"
+
+
 def test_unknown_cell_fails():
     with pytest.raises(v2s.NetlistError):
         v2s.to_spice(VERILOG.replace("sg13g2_inv_1", "nokit_inv_1"), LIBRARY)
