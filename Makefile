@@ -10,7 +10,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 export PDK_ROOT
 
-.PHONY: all setup netlists clockgen layout layout-png levels test check stage signoff clean
+.PHONY: all setup netlists clockgen layout layout-png levels test check stage signoff crossings clean
 
 all: netlists clockgen layout
 
@@ -67,6 +67,21 @@ stage: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the crossings run, once and outside CI: thresholds first, because the sweep is placed around them
+CROSSINGS := crossings/crossings.toml
+THRESHOLDS := build/crossings/thresholds/spec/thresholds/ss_cold/post.log
+
+crossings: all
+	@mkdir -p build/crossings; status=0; \
+	signoff sim $(CROSSINGS) thresholds --corner ss_cold --out build/crossings/thresholds || status=1; \
+	$(PYTHON) crossings/sweep.py levels --thresholds $(THRESHOLDS) \
+	  --output build/crossings/sweep_input.inc || status=1; \
+	cp $(THRESHOLDS) build/crossings/thresholds.log || status=1; \
+	signoff sim $(CROSSINGS) sweep terminals -j 2 --out build/crossings/stage || status=1; \
+	signoff sim $(CROSSINGS) comparator switches loop noise amplifier_loop -j 2 --out build/crossings/blocks || status=1; \
+	signoff sim $(CROSSINGS) offset -j 2 --out build/crossings/offset || status=1; \
+	for run in stage blocks offset; do cat build/crossings/$$run/spec/table.md; done; exit $$status
 
 clean:
 	rm -rf build
