@@ -82,26 +82,31 @@ def positional(words):
 
 
 def split_netlist(lines):
-    """Top-level element lines and the subcircuits as (ports, element lines)."""
+    """Top-level element lines and the subcircuits as (ports, element lines).
+
+    A subcircuit defined twice keeps its first definition, as in ngspice.
+    """
     top, cells = [], {}
-    current = None
+    current, body = None, None
     for line in lines:
         words = line.split()
         if words[0] == ".subckt":
             if current is not None:
                 raise ScanError(f"nested .subckt {words[1]} in {current}")
             current = words[1]
-            cells[current] = (positional(words[2:]), [])
+            body = [] if current not in cells else None
+            if body is not None:
+                cells[current] = (positional(words[2:]), body)
         elif words[0] == ".ends":
             if current is None:
                 raise ScanError(".ends without .subckt")
-            current = None
+            current, body = None, None
         elif words[0].startswith("."):
             continue
         elif current is None:
             top.append(line)
-        else:
-            cells[current][1].append(line)
+        elif body is not None:
+            body.append(line)
     if current is not None:
         raise ScanError(f"subckt {current} has no .ends")
     return top, cells
@@ -226,8 +231,8 @@ def read_raw(path):
 
 # Scan
 
-def worst_pairs(devices, time, voltages, start=0.0):
-    """For each terminal pair the largest magnitude over all devices: (volts, device, instant)."""
+def scan(devices, time, voltages, start=0.0):
+    """Largest magnitude of each terminal pair of each device: (volts, device, pair, instant)."""
     window = time >= start
     if np.count_nonzero(window) < 2:
         raise ScanError("the scan window holds fewer than two time points")
@@ -240,15 +245,32 @@ def worst_pairs(devices, time, voltages, start=0.0):
             raise ScanError(f"node {net} is not in the waveforms")
         return voltages[net][window]
 
-    worst = {}
+    records = []
     for device in devices:
         levels = {terminal: node(net) for terminal, net in device.nets.items()}
         for pair, (first, second) in PAIRS.items():
             difference = np.abs(levels[first] - levels[second])
             index = int(np.argmax(difference))
-            if pair not in worst or difference[index] > worst[pair][0]:
-                worst[pair] = (float(difference[index]), device.name, float(time[window][index]))
+            records.append((float(difference[index]), device.name, pair, float(time[window][index])))
+    return records
+
+
+def worst_pairs(devices, time, voltages, start=0.0):
+    """For each terminal pair the largest magnitude over all devices: (volts, device, instant)."""
+    worst = {}
+    for volts, device, pair, instant in scan(devices, time, voltages, start):
+        if pair not in worst or volts > worst[pair][0]:
+            worst[pair] = (volts, device, instant)
     return worst
+
+
+def exceeding(records, limit):
+    """Devices with any pair above limit, each with its largest pair, largest first."""
+    largest = {}
+    for volts, device, pair, _ in records:
+        if volts > limit and (device not in largest or volts > largest[device][0]):
+            largest[device] = (volts, pair)
+    return sorted(((volts, device, pair) for device, (volts, pair) in largest.items()), reverse=True)
 
 
 def main(argv=None):
@@ -259,6 +281,7 @@ def main(argv=None):
     parser.add_argument("--top", default="", help="instance whose devices are scanned")
     parser.add_argument("--msps", type=float, default=os.environ.get("SIGNOFF_MSPS"))
     parser.add_argument("--start-periods", type=float, default=0.0)
+    parser.add_argument("--limit", type=float, default=1.6, help="devices above this are listed")
     args = parser.parse_args(argv)
 
     try:
@@ -271,6 +294,7 @@ def main(argv=None):
         time, voltages = read_raw(args.raw)
         print(f"terminals: {len(voltages)} nodes, {len(time)} time points, scan from {start * 1e9:.2f} ns",
               flush=True)
+        records = scan(devices, time, voltages, start)
         worst = worst_pairs(devices, time, voltages, start)
     except ScanError as error:
         print(f"terminals: {error}", file=sys.stderr)
@@ -278,6 +302,10 @@ def main(argv=None):
 
     for pair, (volts, device, instant) in worst.items():
         print(f"terminals: worst {pair} {volts:.4f} V on {device} at {instant * 1e9:.2f} ns")
+    above = exceeding(records, args.limit)
+    print(f"terminals: {len(above)} devices above {args.limit:g} V")
+    for volts, device, pair in above:
+        print(f"terminals:   {device:40s} {pair} {volts:.4f} V")
     for pair, (volts, _, _) in worst.items():
         print(f"{pair}_v = {volts:.4f}")
     print(f"worst_v = {max(volts for volts, _, _ in worst.values()):.4f}")

@@ -84,6 +84,20 @@ def test_flatten_keeps_the_bench_apart(tmp_path):
     assert all(device.name.startswith("xdut.") for device in flatten(top, cells, "xdut."))
 
 
+def test_first_definition_kept(tmp_path):
+    print("an inverter defined twice, the second with no devices")
+    cells = CELLS + ".subckt inverter out in vdd vss\n.ends inverter\n"
+    top, parsed = split_netlist(logical_lines(write_netlist(tmp_path, cells=cells)))
+    assert len(flatten(top, parsed, "xdut.")) == 4
+
+
+def test_unterminated_subckt_fails(tmp_path):
+    print("a subcircuit with no .ends")
+    cells = CELLS.replace(".ends inverter", "")
+    with pytest.raises(ScanError, match="no .ends"):
+        split_netlist(logical_lines(write_netlist(tmp_path, cells=cells)))
+
+
 def test_unknown_cell_fails(tmp_path):
     print("an instance of a cell that no file defines")
     cells = CELLS.replace("vdd vss inverter", "vdd vss inverter_x")
@@ -209,6 +223,14 @@ def test_main_prints_worst(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["worst_v"]) == pytest.approx(2.0)
     assert float(printed["vgb_v"]) == pytest.approx(2.0)
+
+
+def test_devices_above_limit_listed_once():
+    print("each device once, with its largest pair, largest first")
+    records = [(1.7, "xa", "vgb", 1e-9), (1.9, "xa", "vdb", 2e-9), (1.5, "xb", "vgs", 1e-9),
+               (1.65, "xc", "vds", 3e-9)]
+    assert terminals.exceeding(records, 1.6) == [(1.9, "xa", "vdb"), (1.65, "xc", "vds")]
+    assert terminals.exceeding(list(reversed(records)), 1.6) == [(1.9, "xa", "vdb"), (1.65, "xc", "vds")]
 
 
 def test_main_fails_without_raw(tmp_path):
