@@ -80,6 +80,7 @@ crossings: all
 	cp $(THRESHOLDS) build/crossings/thresholds.log || status=1; \
 	signoff sim $(CROSSINGS) sweep terminals -j 2 --out build/crossings/stage || status=1; \
 	signoff sim $(CROSSINGS) comparator switches loop noise amplifier_loop -j 2 --out build/crossings/blocks || status=1; \
+	signoff sim $(CROSSINGS) offset --corner ss_cold,ff_cold --samples 0 -j 2 --out build/crossings/offset_nominal || status=1; \
 	signoff sim $(CROSSINGS) offset -j 2 --out build/crossings/offset || status=1; \
 	for run in stage blocks offset; do cat build/crossings/$$run/spec/table.md; done; exit $$status
 

@@ -1,0 +1,318 @@
+Crossings run
+=============
+
+The four corners of signoff/mobshift.toml move transistors, supply, temperature and passives together: slow devices with 1.08 V and worst-case passives, fast devices with 1.32 V and best-case passives. The crossings run takes each block's shortest bench once to the combinations in between, where a block can fail although every signed-off corner passes. CI never runs it. You start it with::
+
+    make crossings
+
+It reads crossings/crossings.toml, which lies outside signoff/ so that CI does not pick it up, and writes everything below build/crossings/. The whole run takes about 62 CPU-minutes, two simulations at a time, and exits non-zero while any row misses.
+
+Corners
+-------
+
+The crossing corners are chosen so that each one stresses the blocks in a way that the locked corners do not. ss_cold and ff_cold are the locked corners of the same name, repeated in the configuration for the mismatch runs, the stage sweep and the terminal-voltage scan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 8 12 50
+
+   * - corner
+     - devices
+     - supply
+     - temperature
+     - res, cap, hbt
+     - what it stresses
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+     - slow and cold. It is the same combination as the locked ss_cold, so its figures must agree with CI's at ss_cold.
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 105 C
+     - bcs
+     - fast and hot at low supply: the lowest gain and headroom of fast devices, the smallest capacitors
+   * - ss_bcs
+     - ss
+     - 1.08 V
+     - 105 C
+     - bcs
+     - slow transistors against fast passives: the least kT/C and the least Miller capacitance with the least gm
+   * - ff_wcs
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+     - fast transistors against slow passives, at the supply and temperature of ff_cold
+
+Configuration
+-------------
+
+crossings/crossings.toml is of kind models, like signoff/mobshift.toml. It names its own corners and includes no limits file, and `signoff validate` and `signoff sim` accept it as it is. Its [library] and [[cell]] entries are those of signoff/mobshift.toml, so the amplifier is simulated as extracted by Magic from build/layout/amplifier.gds (capacitance only) in every bench that contains it: switches, loop, noise, amplifier_loop, sweep and terminals. Every other cell is simulated from its schematic. The comparator, thresholds and offset benches contain no amplifier. The configuration's rows repeat the specification's limits for the figures that it measures, so `signoff sim` judges them in build/crossings/\*/spec/table.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 20 20
+
+   * - bench
+     - what it runs
+     - corners
+     - figures
+   * - comparator
+     - benches/comparator.sp unchanged: three comparators on one ladder through the pin network, a ramp through +Vref/2
+     - the four crossings
+     - comparator.offset_mv
+   * - switches, loop, noise
+     - benches/switches.py, loop.py and noise.py unchanged
+     - the four crossings; loop at 20 and 5 MS/s, switches and noise at 20 MS/s
+     - switches.worst_ratio, loop.phase_margin_deg, loop.cm_phase_margin_deg, loop.op_error_mv, noise.input_uv
+   * - amplifier_loop
+     - benches/amplifier_loop.py unchanged, the extracted amplifier alone
+     - the four crossings, 20 and 5 MS/s
+     - amplifier_loop.phase_margin_deg
+   * - offset
+     - crossings/offset.sp: the comparator bench's circuit held at one input for one decision from the operating point, six decisions bisecting 168 to 232 mV
+     - ss_cold and ff_cold, 30 fixed-seed mismatch samples
+     - offset.offset_mv, sigma of 30
+   * - thresholds
+     - crossings/thresholds.sp: the comparator bench's circuit with one 1 mV-a-decision ramp through each of the three thresholds
+     - ss_cold
+     - the trip point of each comparator
+   * - sweep
+     - crossings/sweep.sp: the whole stage as in the stage bench, one warm-up conversion at -0.3 V, then 11 levels 1 mV apart around each trip point of the thresholds bench, one conversion a level
+     - ss_cold, 20 MS/s
+     - the input at which the code steps, and its gap to the trip point
+   * - terminals
+     - crossings/terminals.sp: the whole stage, two conversions at +0.4 V and two at -0.4 V after reset, every node saved
+     - ff_cold (1.32 V), 20 MS/s
+     - the largest voltage on each terminal pair of every MOS device below xdut
+
+The offset bench bisects instead of ramping, because 30 samples of the 50-decision comparator bench at two corners would take 90 CPU-minutes. The bisection takes about 20 CPU-seconds a sample. It is also run once without mismatch at each corner, to show that its first decision from the operating point sees the same threshold as the comparator bench's ramp.
+
+The sweep levels are placed around the measured trip points, so the thresholds bench runs first and crossings/sweep.py writes build/crossings/sweep_input.inc from its figures. A transition that lies more than 5.5 mV from its trip point is not placed, and the sweep then fails.
+
+The terminal scan flattens the simulated deck and its cells, names each MOS device's drain, gate, source and bulk as ngspice names their nodes, and takes the largest magnitude of each pair from the node voltages after reset. It reads no device parameter, so it works on the extracted amplifier too.
+
+Results
+-------
+
+Every figure here is from one run of `make crossings` at commit 292f94c, whose circuits are those of commit 1fbea9d, unless it says otherwise. Two parts were added to the target after that run and run once on the same circuits: the offset bench without mismatch, and the terminal scan's list of devices above 1.6 V, printed by the same script from the same waveforms.
+
+Block benches
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 8 14 14 14 14
+
+   * - figure
+     - limit
+     - rate
+     - slow_cold
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - comparator.offset_mv (+Vref/2 trip point, no mismatch)
+     - ±5 mV
+     -
+     - 3.74
+     - 0.70
+     - 0.71
+     - **6.60**
+   * - switches.worst_ratio
+     - ≤ 0.1
+     - 20
+     - **0.103**
+     - 0.037
+     - 0.063
+     - 0.049
+   * - loop.phase_margin_deg
+     - ≥ 55
+     - 20
+     - 91.6
+     - 78.0
+     - 80.2
+     - 71.9
+   * -
+     -
+     - 5
+     - 66.5
+     - **51.9**
+     - 57.7
+     - 69.9
+   * - loop.cm_phase_margin_deg
+     - ≥ 45
+     - 20
+     - 90.3
+     - 92.9
+     - 84.2
+     - 83.2
+   * -
+     -
+     - 5
+     - 101.7
+     - 88.5
+     - 84.7
+     - 89.2
+   * - loop.op_error_mv
+     - ≤ 5 mV
+     - 20
+     - **5.24**
+     - 4.73
+     - 0.85
+     - **6.61**
+   * -
+     -
+     - 5
+     - 0.07
+     - 0.29
+     - 0.60
+     - 0.48
+   * - noise.input_uv
+     - ≤ 150 µV
+     - 20
+     - **158.5**
+     - **160.2**
+     - **166.2**
+     - **151.5**
+   * - amplifier_loop.phase_margin_deg
+     - ≥ 55
+     - 20
+     - 97.7
+     - 78.4
+     - 83.9
+     - 66.4
+   * -
+     -
+     - 5
+     - 69.4
+     - **52.8**
+     - 59.3
+     - 71.0
+
+Figures in bold miss their row.
+
+Comparator offset
+~~~~~~~~~~~~~~~~~
+
+The +Vref/2 comparator's untrimmed offset from 30 fixed-seed mismatch samples of the offset bench. The mean is the threshold error that the comparator has without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 14 20 20
+
+   * - corner
+     - sigma (limit 8 mV)
+     - mean
+     - range
+     - without mismatch, offset bench
+     - without mismatch, comparator bench
+   * - ss_cold
+     - 2.88 mV
+     - 3.57 mV
+     - -1.53 to 8.51 mV
+     - 3.47 mV
+     - 3.74 mV (slow_cold above)
+   * - ff_cold
+     - 2.87 mV
+     - 5.09 mV
+     - -0.59 to 10.31 mV
+     - 5.30 mV
+     - 5.56 mV (sign-off run)
+
+Both corners hold the 8 mV row, with a sigma close to the 2.95 mV that the sign-off run gives at tt.
+
+Code transitions
+~~~~~~~~~~~~~~~~
+
+The stage sweep at ss_cold and 20 MS/s places every transition within one 1 mV step of the thresholds bench's trip point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - transition
+     - trip point, thresholds bench
+     - code step, stage sweep
+     - gap (limit ±3 mV)
+   * - code 0 to 1
+     - -203.72 mV
+     - -203.20 mV
+     - +0.52 mV
+   * - code 1 to 2
+     - +0.26 mV
+     - -0.20 mV
+     - -0.46 mV
+   * - code 2 to 3
+     - +203.24 mV
+     - +203.70 mV
+     - +0.46 mV
+
+The gaps are no larger than the half step of the sweep, so the stage adds no measurable threshold error to that of its comparators. The thresholds bench puts the +Vref/2 trip point 0.5 mV below the comparator bench's 3.74 mV at the same corner, because its ramp reaches the threshold after a different history of decisions.
+
+Terminal voltages
+~~~~~~~~~~~~~~~~~
+
+At ff_cold (1.32 V, -40 C) through four full-scale conversions, 1307 MOS devices of the stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 44 34
+
+   * - pair
+     - worst
+     - device
+     - where
+   * - VGS
+     - 1.481 V
+     - xdut.xcore.xtrackn.xminput
+     - the negative bootstrap switch's input device turning off after tracking, gate at 1.64 V over the boost capacitor's bottom plate at 0.16 V
+   * - VGD
+     - 1.434 V
+     - xdut.xcore.xamp.x29 (extracted)
+     - gate on the fast pin at 1.32 V, drain 0.11 V below ground
+   * - VGB
+     - **2.003 V**
+     - xdut.xcore.xtrackn.xminput
+     - bootstrapped gate at 2.00 V over the 0.83 V input at the end of tracking, channel still formed
+   * - VDS
+     - 1.575 V
+     - xdut.xcore.xclock.x43.xn0
+     - a clockgen xnor2 cell, its inner stack node at -0.25 V
+   * - VDB
+     - **2.003 V**
+     - xdut.xcore.xtrackn.xmcascode
+     - the bootstrap switch's discharge cascode
+   * - VSB
+     - 1.419 V
+     - xdut.xcore.xclock.x68.xn9
+     - an inner node of a clockgen flip-flop 0.1 V above the supply
+
+Sixteen devices exceed the kit's 1.6 V, all in the two bootstrap switches. In each, the input device (xminput), the five segment switches (xmsw_b0 to xmsw_b3b) and the follower (xmfollow) see 2.003 V (negative side) or 1.997 V (positive side) gate to bulk, and the discharge cascode (xmcascode) sees the same drain to bulk, because its drain is the bootstrapped gate. Every other device stays at or below 1.575 V.
+
+Open items
+----------
+
+What misses at the crossings, as seen. None of it is mended here.
+
+Comparator threshold at ff_wcs
+   The +Vref/2 trip point is 6.60 mV above nominal against ±5 mV, with 11.3 mV of tap dip. The locked ff_cold gives 5.56 mV with best-case passives, so slow passives add about 1 mV to the common-mode kick at the strobe edge.
+
+Switch time constant at slow_cold
+   The CMFB switch between cmc and cmp reaches 970 Ω at 0.468 V against 1.33 pF, 0.103 of its two master periods. slow_cold is the locked ss_cold, so CI sees the same figure with the extracted amplifier.
+
+Loop phase margin at fast_hot_low, 5 MS/s
+   The amplify-phase loop has 51.9° at a 20.5 MHz crossover and the amplifier alone 52.8°, against 55°. Its DC loop gain there is 52.4 dB (48.3 dB at 20 MS/s), against 67.7 dB at slow_cold.
+
+Loop operating point
+   The loop bench's .ac operating point differs from the amplify-phase transient by 6.61 mV at ff_wcs and 5.24 mV at slow_cold (20 MS/s), against 5 mV.
+
+Input noise at every crossing
+   The estimate exceeds 150 µV at all four crossings, most at ss_bcs (166.2 µV: 93.8 µV sampling, 137.2 µV amplifier). The amplifier's share is 130 to 144 µV against its 90 µV budget, spread over many devices (the two largest, extracted devices x252 and x472, 5% each). slow_cold gives 158.5 µV, so the locked ss_cold misses too.
+
+Terminal voltages
+   The bootstrap switches hold their devices 2.0 V gate to bulk and drain to bulk at ff_cold, against the kit's 1.6 V.
+
+The stage, settling and start-up benches are not run at the crossings, because each costs 16 or more whole-stage conversions a corner. The reduced loop gain at fast_hot_low is therefore not yet seen as residue deviation.
