@@ -27,19 +27,19 @@ The crossing corners are chosen so that each one stresses the blocks in a way th
      - 1.08 V
      - -40 C
      - wcs
-     - slow and cold. It is the same combination as the locked ss_cold, so its figures must agree with CI's at ss_cold.
+     - slow and cold, the same combination as the locked ss_cold, so its figures must agree with CI's at ss_cold
    * - fast_hot_low
      - ff
      - 1.08 V
      - 105 C
      - bcs
-     - fast and hot at low supply: the lowest gain and headroom of fast devices, the smallest capacitors
+     - fast devices at the highest temperature and the lowest supply, with the smallest capacitors, against the loop's stability and the amplifier's gain
    * - ss_bcs
      - ss
      - 1.08 V
      - 105 C
      - bcs
-     - slow transistors against fast passives: the least kT/C and the least Miller capacitance with the least gm
+     - slow transistors against small capacitors at 105 C, which gives the most kT/C noise and the least Miller capacitance for the least gm
    * - ff_wcs
      - ff
      - 1.32 V
@@ -50,7 +50,7 @@ The crossing corners are chosen so that each one stresses the blocks in a way th
 Configuration
 -------------
 
-crossings/crossings.toml is of kind models, like signoff/mobshift.toml. It names its own corners and includes no limits file, and `signoff validate` and `signoff sim` accept it as it is. Its [library] and [[cell]] entries are those of signoff/mobshift.toml, so the amplifier is simulated as extracted by Magic from build/layout/amplifier.gds (capacitance only) in every bench that contains it: switches, loop, noise, amplifier_loop, sweep and terminals. Every other cell is simulated from its schematic. The comparator, thresholds and offset benches contain no amplifier. The configuration's rows repeat the specification's limits for the figures that it measures, so `signoff sim` judges them in build/crossings/\*/spec/table.md.
+crossings/crossings.toml is of kind models, like signoff/mobshift.toml. It names its own corners and includes no limits file, and ``signoff validate`` and ``signoff sim`` accept it as it is. Its [library] and [[cell]] entries are those of signoff/mobshift.toml, so the amplifier is simulated as extracted by Magic from build/layout/amplifier.gds (capacitance only) in every bench that contains it: switches, loop, noise, amplifier_loop, sweep and terminals. Every other cell is simulated from its schematic. The comparator, thresholds and offset benches contain no amplifier. The configuration's rows repeat the specification's limits for the figures that it measures, so ``signoff sim`` judges them in build/crossings/\*/spec/table.md.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +91,8 @@ crossings/crossings.toml is of kind models, like signoff/mobshift.toml. It names
 
 The offset bench bisects instead of ramping, because 30 samples of the 50-decision comparator bench at two corners would take 90 CPU-minutes. The bisection takes about 20 CPU-seconds a sample. It is also run once without mismatch at each corner, to show that its first decision from the operating point sees the same threshold as the comparator bench's ramp.
 
+The noise estimate runs at 20 MS/s alone, because the amplifier's share, 2kTγ/(4βCc), does not depend on its bias current.
+
 The sweep levels are placed around the measured trip points, so the thresholds bench runs first and crossings/sweep.py writes build/crossings/sweep_input.inc from its figures. A transition that lies more than 5.5 mV from its trip point is not placed, and the sweep then fails.
 
 The terminal scan flattens the simulated deck and its cells, names each MOS device's drain, gate, source and bulk as ngspice names their nodes, and takes the largest magnitude of each pair from the node voltages after reset. It reads no device parameter, so it works on the extracted amplifier too.
@@ -98,7 +100,7 @@ The terminal scan flattens the simulated deck and its cells, names each MOS devi
 Results
 -------
 
-Every figure here is from one run of `make crossings` at commit 292f94c, whose circuits are those of commit 1fbea9d, unless it says otherwise. Two parts were added to the target after that run and run once on the same circuits: the offset bench without mismatch, and the terminal scan's list of devices above 1.6 V, printed by the same script from the same waveforms.
+Every figure here is from one run of ``make crossings`` at commit 292f94c, whose circuits are those of commit 1fbea9d, unless it says otherwise. Two parts were added to the target after that run and run once on the same circuits: the offset bench without mismatch, and the terminal scan's list of devices above 1.6 V, printed by the same script from the same waveforms.
 
 Block benches
 ~~~~~~~~~~~~~
