@@ -203,11 +203,9 @@ def read_raw(path):
         raise ScanError(f"{path}: {len(names)} variables listed, header says {count}")
 
     if kind == "Binary":
-        data = np.frombuffer(content, dtype="<f8", count=count * points, offset=position) \
-            if len(content) - position >= 8 * count * points else None
-        if data is None:
+        if len(content) - position < 8 * count * points:
             raise ScanError(f"{path}: data ends early")
-        data = data.reshape(points, count)
+        data = np.frombuffer(content, dtype="<f8", count=count * points, offset=position).reshape(points, count)
     else:
         fields = content[position:].decode("latin-1").split()
         try:

@@ -14,7 +14,7 @@ vsupply vdd 0 {vdd}
 xrefs vrefp vrefn vcm bench_references
 vcmi_src vcmi 0 0.35
 
-* one slow ramp through each threshold at 1 mV a decision, starting 15 mV below it
+* one slow ramp through each threshold at 1 mV a decision, starting 15.5 mV below it
 vsrcp srcp 0 pwl(0 {0.6+(-0.2-lead)/2} {first} {0.6+(-0.2-lead)/2}
 + {first+span} {0.6+(-0.2-lead+rise)/2} {first+span+0.2n} {0.6+(-lead)/2}
 + {first+2*span} {0.6+(-lead+rise)/2} {first+2*span+0.2n} {0.6+(0.2-lead)/2}
