@@ -300,10 +300,10 @@ Open items
 What misses at the crossings, as seen. None of it is mended here.
 
 Comparator threshold at ff_wcs
-   The +Vref/2 trip point is 6.60 mV above nominal against ±5 mV, with 11.3 mV of tap dip. The locked ff_cold gives 5.56 mV with best-case passives, so slow passives add about 1 mV to the common-mode kick at the strobe edge.
+   The +Vref/2 trip point is 6.60 mV above nominal against ±5 mV, with 11.3 mV of tap dip. The locked ff_cold, which differs only in its best-case passives, gives 5.56 mV, so the worst-case passives move the trip point by about 1 mV more.
 
 Switch time constant at slow_cold
-   The CMFB switch between cmc and cmp reaches 970 Ω at 0.468 V against 1.33 pF, 0.103 of its two master periods. slow_cold is the locked ss_cold, so CI sees the same figure with the extracted amplifier.
+   The CMFB switch between cmc and cmp reaches 970 Ω at 0.468 V against 1.33 pF, 0.103 of its two master periods. slow_cold is the locked ss_cold, so the sign-off run must give the same figure there.
 
 Loop phase margin at fast_hot_low, 5 MS/s
    The amplify-phase loop has 51.9° at a 20.5 MHz crossover and the amplifier alone 52.8°, against 55°. Its DC loop gain there is 52.4 dB (48.3 dB at 20 MS/s), against 67.7 dB at slow_cold.
@@ -312,9 +312,9 @@ Loop operating point
    The loop bench's .ac operating point differs from the amplify-phase transient by 6.61 mV at ff_wcs and 5.24 mV at slow_cold (20 MS/s), against 5 mV.
 
 Input noise at every crossing
-   The estimate exceeds 150 µV at all four crossings, most at ss_bcs (166.2 µV: 93.8 µV sampling, 137.2 µV amplifier). The amplifier's share is 130 to 144 µV against its 90 µV budget, spread over many devices (the two largest, extracted devices x252 and x472, 5% each). slow_cold gives 158.5 µV, so the locked ss_cold misses too.
+   The estimate exceeds 150 µV at all four crossings, most at ss_bcs (166.2 µV, of which 93.8 µV come from sampling and 137.2 µV from the amplifier). The amplifier's share is 130 to 144 µV against its 90 µV budget, spread over many devices (the two largest, extracted devices x252 and x472, 5% each). slow_cold gives 158.5 µV, so the locked ss_cold misses too.
 
 Terminal voltages
    The bootstrap switches hold their devices 2.0 V gate to bulk and drain to bulk at ff_cold, against the kit's 1.6 V.
 
-The stage, settling and start-up benches are not run at the crossings, because each costs 16 or more whole-stage conversions a corner. The reduced loop gain at fast_hot_low is therefore not yet seen as residue deviation.
+The stage, settling and start-up benches are not run at the crossings, because each runs the whole stage through 12 to 33 conversions a corner, and they are not the blocks' shortest benches. The lower loop gain at fast_hot_low is therefore not yet measured as residue deviation.
