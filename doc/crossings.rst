@@ -317,4 +317,4 @@ Input noise at every crossing
 Terminal voltages
    The bootstrap switches hold their devices 2.0 V gate to bulk and drain to bulk at ff_cold, against the kit's 1.6 V.
 
-The stage, settling and start-up benches are not run at the crossings, because each runs the whole stage through 12 to 33 conversions a corner, and they are not the blocks' shortest benches. The lower loop gain at fast_hot_low is therefore not yet measured as residue deviation.
+The stage, settling and start-up benches are not run at the crossings, because each runs the whole stage through 12 or more conversions a corner, and they are not the blocks' shortest benches. The lower loop gain at fast_hot_low is therefore not yet measured as residue deviation.
