@@ -90,6 +90,8 @@ TRANSISTORS = {
     "XMNI6": ("n", "phi2d", "phi2i", "vss", "vss", 8, 0.13, 2),
     "XMPI7": ("p", "phi2b", "phi2d", "vdd", "vdd", 24, 0.13, 6),
     "XMNI7": ("n", "phi2b", "phi2d", "vss", "vss", 12, 0.13, 3),
+    "XMZA": ("n", "za", "fast", "zsa", "vss", 20, 0.13, 4),
+    "XMZB": ("n", "zb", "fast", "zsb", "vss", 20, 0.13, 4),
 }
 
 # Resistors: ends, w (um), l (um)
@@ -98,6 +100,8 @@ RESISTORS = {
     "XRR2": ("xr1", "xr", 0.5, 42),
     "XRZA": ("o1a", "za", 2, 6),
     "XRZB": ("o1b", "zb", 2, 6),
+    "XRZC": ("o1a", "zsa", 2, 3.1),
+    "XRZD": ("o1b", "zsb", 2, 3.1),
 }
 
 # MIM capacitors: top plate, bottom plate, side (um), units
@@ -117,7 +121,7 @@ PROBED = ["tail", "fa", "fb", "o1a", "o1b", "cmc", "cmp", "ncm", "ap", "an", "bp
 
 # mirrored net pairs, whose columns are placed symmetrically
 PAIRS = [("inp", "inn"), ("fa", "fb"), ("o1a", "o1b"), ("outp", "outn"), ("sa", "sb"), ("za", "zb"),
-         ("ta", "tb"), ("ap", "an"), ("bp", "bn")]
+         ("ta", "tb"), ("ap", "an"), ("bp", "bn"), ("zsa", "zsb")]
 
 # Layers
 LAYERS = {
@@ -420,7 +424,7 @@ def build():
 
     # place cascodes and common-mode sense
     left, right = halves(plan, "XMN3", "XMN4")
-    plan.row([plan.device("XMX1")] + left, right=right + [plan.device("XMX2")])
+    plan.row([plan.device("XMZA"), plan.device("XMX1")] + left, right=right + [plan.device("XMX2"), plan.device("XMZB")])
 
     # place the second stage
     cascode_left, cascode_right = halves(plan, "XMN5C", "XMN6C")
@@ -464,9 +468,9 @@ def build():
     plan.row([plan.device(name) for name in ("XMPI1", "XMPI4", "XMPI5", "XMPI3", "XMPI2", "XMPI6", "XMPI7")])
 
     # place resistors
-    plan.row([plan.resistor("XRZA")] + [plan.resistor("XRR1")] + [plan.resistor("XRR2", index, 3)
-                                                                  for index in (1, 2, 3)],
-             right=[plan.resistor("XRZB")])
+    plan.row([plan.resistor("XRZC"), plan.resistor("XRZA")] + [plan.resistor("XRR1")]
+             + [plan.resistor("XRR2", index, 3) for index in (1, 2, 3)],
+             right=[plan.resistor("XRZB"), plan.resistor("XRZD")])
 
     # place capacitors
     plan.row([plan.capacitor("XCCA"), plan.capacitor("XCSP"), plan.capacitor("XCRP")],

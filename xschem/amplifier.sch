@@ -335,11 +335,11 @@ T {load 340 uA short L for small cmc cap} 1560 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 1320 0 0 {name=RZA w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1290 0 1 {name=l209 lab=o1a}
 C {lab_pin.sym} 1920 1350 0 1 {name=l210 lab=za}
-T {zero near p2} 1880 1370 0 0 0.2 0.2 {}
+T {zero near p2 at 5 MS/s} 1880 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2240 1320 0 0 {name=RZB w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 1290 0 1 {name=l211 lab=o1b}
 C {lab_pin.sym} 2240 1350 0 1 {name=l212 lab=zb}
-T {zero near p2} 2200 1370 0 0 0.2 0.2 {}
+T {zero near p2 at 5 MS/s} 2200 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1540 0 0 {name=CCA model=cap_cmim w=12.9e-6 l=12.9e-6 m=10 spiceprefix=X}
 C {lab_pin.sym} 0 1510 0 1 {name=l213 lab=za}
 C {lab_pin.sym} 0 1570 0 1 {name=l214 lab=outp}
@@ -556,3 +556,23 @@ C {lab_pin.sym} 300 3080 0 0 {name=l383 lab=phi1eb}
 C {lab_pin.sym} 340 3050 0 1 {name=l384 lab=cmp}
 C {lab_pin.sym} 340 3080 0 1 {name=l385 lab=vdd}
 T {cmc to its bias in phi1e} 280 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3300 0 0 {name=RZC w=2e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3270 0 1 {name=l386 lab=o1a}
+C {lab_pin.sym} 0 3330 0 1 {name=l387 lab=zsa}
+T {in parallel at 20 MS/s, Rz near 1/gm2} -40 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 3300 0 0 {name=RZD w=2e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 3270 0 1 {name=l388 lab=o1b}
+C {lab_pin.sym} 320 3330 0 1 {name=l389 lab=zsb}
+T {in parallel at 20 MS/s, Rz near 1/gm2} 280 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3300 0 0 {name=MZA l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3270 0 1 {name=l390 lab=za}
+C {lab_pin.sym} 620 3300 0 0 {name=l391 lab=fast}
+C {lab_pin.sym} 660 3330 0 1 {name=l392 lab=zsa}
+C {lab_pin.sym} 660 3300 0 1 {name=l393 lab=vss}
+T {Ron well under the 400 ohm leg} 600 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3300 0 0 {name=MZB l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 3270 0 1 {name=l394 lab=zb}
+C {lab_pin.sym} 940 3300 0 0 {name=l395 lab=fast}
+C {lab_pin.sym} 980 3330 0 1 {name=l396 lab=zsb}
+C {lab_pin.sym} 980 3300 0 1 {name=l397 lab=vss}
+T {Ron well under the 400 ohm leg} 920 3350 0 0 0.2 0.2 {}
