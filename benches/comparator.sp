@@ -2,10 +2,10 @@
 .include $ROOT/benches/lib/sources.spice
 .param tm=6.25n
 .param first={2*tm}
-.param decisions=50
-.param vstart=0.175
-.param vstop=0.225
-.param tstop={first+(decisions+0.5)*8*tm}
+.param decisions=9
+.param vcenter=0.2
+.param stride0=16m
+.param tstop={first+(decisions-1)*8*tm+3.5*tm}
 .csparam tstop={tstop}
 
 * supply, references and the amplifier's input common mode
@@ -13,9 +13,21 @@ vsupply vdd 0 {vdd}
 xrefs vrefp vrefn vcm bench_references
 vcmi_src vcmi 0 0.35
 
-* slow ramp through +Vref/2, one decision per conversion
-vsrcp srcp 0 pwl(0 {0.6+vstart/2} {first} {0.6+vstart/2} {tstop} {0.6+vstart/2+(vstop-vstart)/2*(tstop-first)/(decisions*8*tm)})
-vsrcn srcn 0 pwl(0 {0.6-vstart/2} {first} {0.6-vstart/2} {tstop} {0.6-vstart/2-(vstop-vstart)/2*(tstop-first)/(decisions*8*tm)})
+* bisection on the trial input
+* The bench steers its own source from the +Vref/2 decision. In a window 2.5T after each
+* strobe, while phi1 is low, the trial input ramps by one stride, down after a fired
+* decision and up otherwise, and the stride halves every conversion.
+vwindow window 0 pulse(0 1 {first+4.5*tm} 1n 1n {tm-1n} {8*tm})
+btrial 0 trial i=1n*v(window)*stride0/tm*pow(0.5, floor((time-first)/(8*tm)))*(1-2*v(cmp2)/vdd)
+ctrial trial 0 1n
+
+* hold the centre through the operating point
+vcenter center 0 {vcenter}
+rtrial trial center 1g
+
+* trial input through the source impedance
+bsrcp srcp 0 v=0.6+v(trial)/2
+bsrcn srcn 0 v=0.6-v(trial)/2
 rsrcp srcp vinp 100
 rsrcn srcn vinn 100
 
@@ -44,15 +56,16 @@ xcmp2 vdd 0 strobe vinp vinn taph tapl cmp2 comparator
 set num_threads=1
 save v(vinp) v(vinn) v(strobe) v(cmp2) v(taph) v(tapl)
 
+* keep the 0.5 ns step, since 1 ns moved the ff_cold trip point by one final stride
+tran 0.5n $&tstop 0 0.5n
+
 * show once that the kit computed junction areas
-op
 let junction_as = @n.xcmp2.xm1.nsg13_lv_nmos[as]
 let junction_ad = @n.xcmp2.xm1.nsg13_lv_nmos[ad]
 let junction_ps = @n.xcmp2.xm1.nsg13_lv_nmos[ps]
 let junction_pd = @n.xcmp2.xm1.nsg13_lv_nmos[pd]
 echo "junction areas of xcmp2.xm1: as $&junction_as ad $&junction_ad ps $&junction_ps pd $&junction_pd"
 
-tran 0.5n $&tstop 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata comparator.dat v(vinp) v(vinn) v(strobe) v(cmp2) v(taph) v(tapl)

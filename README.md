@@ -51,7 +51,7 @@ Rows that are not met yet, and the parts of the specification that are not built
 | settling | the whole stage with three stretched amplify phases: +0.298 V after -0.298 V, the reverse, and a 10 MHz full-scale tone sampled at its zero crossing; thresholds moved ±50 mV by the bench so that 0.3 V residues occur | settling.error_uv |
 | loop | the amplify phase in transient, floating nodes held through 1 Gohm, then Tian's method on the differential loop and on each common-mode loop with the other closed | loop.phase_margin_deg, loop.cm_phase_margin_deg, loop.op_error_mv |
 | noise | kT/C of the sampling network from the netlist's capacitors plus .noise of the amplify-phase loop, with each device's share | noise.input_uv |
-| comparator | three comparators on one ladder, inputs through 100 ohm, the bootstrap switches and Cs, strobe from the DAC switch cell, a slow ramp through +Vref/2 | comparator.offset_mv |
+| comparator | three comparators on one ladder, inputs through 100 ohm, the bootstrap switches and Cs, strobe from the DAC switch cell, a nine-step bisection around +Vref/2 steered by the bench from the last decision | comparator.offset_mv |
 | startup | supply ramp from 0 V with the clock running and a fixed input | startup.conversions |
 
 ## Ports
