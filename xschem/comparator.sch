@@ -255,3 +255,39 @@ C {sg13g2_pr/cap_cpara.sym} 4000 0 0 0 {name=C8 model=cparasitic C=3f spiceprefi
 C {lab_pin.sym} 4000 -30 0 1 {name=l163 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 4000 30 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {wire estimate} 3960 45 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/cap_cpara.sym} 4200 0 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4200 -30 0 1 {name=l165 sig_type=std_logic lab=sinka}
+C {lab_pin.sym} 4200 30 0 1 {name=l166 sig_type=std_logic lab=vss}
+T {switch to sink link} 4160 45 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/cap_cpara.sym} 4400 0 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4400 -30 0 1 {name=l167 sig_type=std_logic lab=sinkb}
+C {lab_pin.sym} 4400 30 0 1 {name=l168 sig_type=std_logic lab=vss}
+T {switch to sink link} 4360 45 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/cap_cpara.sym} 4600 0 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4600 -30 0 1 {name=l169 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 4600 30 0 1 {name=l170 sig_type=std_logic lab=vss}
+T {bias line to both sinks} 4560 45 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/cap_cpara.sym} 4800 0 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 4800 -30 0 1 {name=l171 sig_type=std_logic lab=setp}
+C {lab_pin.sym} 4800 30 0 1 {name=l172 sig_type=std_logic lab=vss}
+T {wire estimate} 4760 45 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/cap_cpara.sym} 5000 0 0 0 {name=C13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5000 -30 0 1 {name=l173 sig_type=std_logic lab=resetp}
+C {lab_pin.sym} 5000 30 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {wire estimate} 4960 45 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/cap_cpara.sym} 5200 0 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5200 -30 0 1 {name=l175 sig_type=std_logic lab=setn}
+C {lab_pin.sym} 5200 30 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {wire to latch gates} 5160 45 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/cap_cpara.sym} 5400 0 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5400 -30 0 1 {name=l177 sig_type=std_logic lab=resetn}
+C {lab_pin.sym} 5400 30 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {wire to latch gates} 5360 45 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/cap_cpara.sym} 5600 0 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5600 -30 0 1 {name=l179 sig_type=std_logic lab=set_stack}
+C {lab_pin.sym} 5600 30 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {stack node estimate} 5560 45 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/cap_cpara.sym} 5800 0 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 5800 -30 0 1 {name=l181 sig_type=std_logic lab=reset_stack}
+C {lab_pin.sym} 5800 30 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {stack node estimate} 5760 45 0 0 0.2 0.2 {layer=11}
