@@ -38,35 +38,35 @@ C {lab_pin.sym} 1020 -170 0 1 {name=l23 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1020 -200 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {offset sigma below 5 mV} 940 -155 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 -30 0 1 {name=l25 sig_type=std_logic lab=taila}
+C {lab_pin.sym} 270 -30 0 1 {name=l25 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} 230 0 0 0 {name=l26 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 270 30 0 1 {name=l27 sig_type=std_logic lab=sinka}
+C {lab_pin.sym} 270 30 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 270 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {switch above the sink} 190 45 0 0 0.2 0.2 {layer=11}
+T {below the sink: no charge sharing at strobe} 190 45 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 0 0 0 {name=M38 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 870 -30 0 1 {name=l29 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} 870 -30 0 1 {name=l29 sig_type=std_logic lab=sinkb}
 C {lab_pin.sym} 830 0 0 0 {name=l30 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 870 30 0 1 {name=l31 sig_type=std_logic lab=sinkb}
+C {lab_pin.sym} 870 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 870 0 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {switch above the sink} 790 45 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 200 0 0 {name=M39 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 170 0 1 {name=l33 sig_type=std_logic lab=sinka}
+T {below the sink: no charge sharing at strobe} 790 45 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 200 0 0 {name=M39 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 170 0 1 {name=l33 sig_type=std_logic lab=taila}
 C {lab_pin.sym} 230 200 0 0 {name=l34 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 270 230 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 270 230 0 1 {name=l35 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} 270 200 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {saturated at tailb of 0.1 V} 190 245 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 200 0 0 {name=M40 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 870 170 0 1 {name=l37 sig_type=std_logic lab=sinkb}
+T {48x bias: 1.7 ns at 1 mV, ss_cold} 190 245 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 200 0 0 {name=M40 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 170 0 1 {name=l37 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 830 200 0 0 {name=l38 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 870 230 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 870 230 0 1 {name=l39 sig_type=std_logic lab=sinkb}
 C {lab_pin.sym} 870 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {saturated at tailb of 0.1 V} 790 245 0 0 0.2 0.2 {layer=11}
+T {48x bias: 1.7 ns at 1 mV, ss_cold} 790 245 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 200 0 0 {name=M41 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 170 0 1 {name=l41 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1230 200 0 0 {name=l42 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1270 230 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1270 200 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {mirror ratio 16} 1190 245 0 0 0.2 0.2 {layer=11}
+T {mirror reference, 1 to 48} 1190 245 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=M42 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -30 0 1 {name=l45 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1230 0 0 0 {name=l46 sig_type=std_logic lab=vss}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1570 170 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1530 200 0 0 {name=l50 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1570 230 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1570 200 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {holds bias at the strobe edge} 1490 245 0 0 0.2 0.2 {layer=11}
+T {sets the bias dip that softens the tail onset} 1490 245 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -450 0 0 {name=M6 l=0.25u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -480 0 1 {name=l53 sig_type=std_logic lab=outl}
 C {lab_pin.sym} 80 -450 0 0 {name=l54 sig_type=std_logic lab=outr}
@@ -258,11 +258,11 @@ T {wire estimate} 3960 45 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/cap_cpara.sym} 4200 0 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 4200 -30 0 1 {name=l165 sig_type=std_logic lab=sinka}
 C {lab_pin.sym} 4200 30 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {switch to sink link} 4160 45 0 0 0.2 0.2 {layer=11}
+T {sink to switch link} 4160 45 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/cap_cpara.sym} 4400 0 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 4400 -30 0 1 {name=l167 sig_type=std_logic lab=sinkb}
 C {lab_pin.sym} 4400 30 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {switch to sink link} 4360 45 0 0 0.2 0.2 {layer=11}
+T {sink to switch link} 4360 45 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/cap_cpara.sym} 4600 0 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4600 -30 0 1 {name=l169 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 4600 30 0 1 {name=l170 sig_type=std_logic lab=vss}
