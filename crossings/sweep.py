@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import make_levels  # noqa: E402
-from comparator_post import trip_point  # noqa: E402
+from thresholds_post import trip_point  # noqa: E402
 from stage_post import COLUMNS, conversions  # noqa: E402
 from waveform import WaveformError, read_table  # noqa: E402
 

@@ -8,7 +8,6 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-from comparator_post import trip_point  # noqa: E402
 from waveform import WaveformError, crossings, read_table, value_at  # noqa: E402
 
 COMPARATORS = {"low": ("v(cmp0)", -0.2), "mid": ("v(cmp1)", 0.0), "high": ("v(cmp2)", 0.2)}
@@ -29,6 +28,19 @@ def decisions(table, period, vdd):
     fired = {name: value_at(time, table[column], strobes + period) > vdd / 2
              for name, (column, _) in COMPARATORS.items()}
     return vin, fired
+
+
+def trip_point(vin, fired):
+    """Midway between the last input of a rising ramp that stayed low and the first that fired."""
+    if np.any(np.diff(vin) <= 0):
+        raise WaveformError("input is not a rising ramp")
+    changes = np.count_nonzero(np.diff(fired.astype(int)) != 0)
+    if not fired[-1] or fired[0]:
+        raise WaveformError("the ramp does not cross the threshold")
+    if changes != 1:
+        raise WaveformError(f"decisions change {changes} times along the ramp")
+    first = int(np.argmax(fired))
+    return (vin[first - 1] + vin[first]) / 2
 
 
 def trip_points(vin, fired, window=WINDOW):

@@ -120,3 +120,21 @@ def test_main_fails_on_garbled_table(tmp_path):
     lines[40] = lines[40].rsplit(" ", 2)[0]
     data.write_text("\n".join(lines) + "\n")
     assert thresholds_post.main(["--data", str(data), "--vdd", str(VDD)]) == 1
+
+
+def test_ramp_trip_point_midway_between_decisions():
+    print("ramp in 1 mV steps fires first at 0.203 V")
+    vin = np.arange(0.195, 0.2105, 0.001)
+    assert thresholds_post.trip_point(vin, vin > 0.2025) == pytest.approx(0.2025, abs=1e-9)
+
+
+def test_ramp_that_never_fires_or_chatters_fails():
+    vin = np.arange(0.195, 0.2105, 0.001)
+    with pytest.raises(WaveformError):
+        thresholds_post.trip_point(vin, vin > 0.3)
+    chatter = vin > 0.2025
+    chatter[-3] = False
+    with pytest.raises(WaveformError):
+        thresholds_post.trip_point(vin, chatter)
+    with pytest.raises(WaveformError):
+        thresholds_post.trip_point(vin[::-1], vin[::-1] < 0.2025)
