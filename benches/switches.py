@@ -17,8 +17,8 @@ SEGMENTS = phase.SEGMENTS
 CMFB_OUTPUT_LEVELS = (0.45, 0.55, 0.65, 0.75)
 CAPACITANCE_FREQUENCY = 1e6
 
-AMPLIFIER_NETS = ("o1a", "o1b", "ap", "an", "bp", "bn", "cmc", "cmp")
-OPERATING_NETS = ("vcmi", "o1a", "o1b", "cmc", "cmp")
+AMPLIFIER_NETS = ("o1a", "o1b", "ap", "an", "bp", "bn", "cmc", "cmq")
+OPERATING_NETS = ("vcmi", "o1a", "o1b", "cmc", "cmq")
 
 
 @dataclass
@@ -95,9 +95,9 @@ def stage_switches():
                                periods=2))
         switches.append(Switch(f"cmfb_b{side}_cmc", "amplifier", "phi2", f"b{side}", "cmc", ("cmc",), (f"b{side}",),
                                periods=4))
-        switches.append(Switch(f"cmfb_b{side}_cmp", "amplifier", "phi1e", f"b{side}", "cmp", ("cmp",), (f"b{side}",),
+        switches.append(Switch(f"cmfb_b{side}_cmq", "amplifier", "phi1e", f"b{side}", "cmq", ("cmq",), (f"b{side}",),
                                periods=2))
-    switches.append(Switch("cmfb_cmc_cmp", "amplifier", "phi1e", "cmc", "cmp", ("cmp",), ("cmc",), periods=2))
+    switches.append(Switch("cmfb_cmc_cmq", "amplifier", "phi1e", "cmc", "cmq", ("cmq",), ("cmc",), periods=2))
     return switches
 
 
@@ -126,7 +126,7 @@ def dac_defaults():
 
 def amplifier_defaults():
     return {"outp": 0.6, "outn": 0.6, "vcm": 0.6, "o1a": "o1", "o1b": "o1", "ap": 0.6, "an": 0.6,
-            "bp": "cmp", "bn": "cmp", "cmc": "cmc", "cmp": "cmp"}
+            "bp": "cmq", "bn": "cmq", "cmc": "cmc", "cmq": "cmq"}
 
 
 # Netlist rewriting

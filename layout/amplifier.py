@@ -13,19 +13,17 @@ TRANSISTORS = {
     "XMNL2": ("n", "leg", "ibias", "vss", "vss", 18, 0.5, 3),
     "XMNS1": ("n", "pb", "fast", "leg", "vss", 4, 0.13, 1),
     "XMP0": ("p", "pb", "pb", "vdd", "vdd", 16, 0.5, 4),
-    "XMPN": ("p", "nb", "pb", "vdd", "vdd", 8, 0.5, 2),
-    "XMNB": ("n", "nb", "nb", "vss", "vss", 10, 0.5, 1),
+    "XMPN": ("p", "nb", "pb", "vdd", "vdd", 32, 0.5, 8),
+    "XMNB": ("n", "nb", "nb", "vss", "vss", 40, 0.5, 4),
     "XMPC": ("p", "ncas", "pb", "vdd", "vdd", 8, 0.5, 2),
     "XMNC1": ("n", "ncas", "ncas", "nm", "vss", 14, 0.8, 2),
     "XMNC2": ("n", "nm", "ncas", "vss", "vss", 1.4, 0.5, 1),
     "XMNPC": ("n", "pcas", "nb", "vss", "vss", 10, 0.5, 1),
     "XMPC1": ("p", "pcas", "pcas", "pm", "vdd", 8, 0.3, 1),
     "XMPC2": ("p", "pm", "pcas", "vdd", "vdd", 1.5, 0.5, 1),
-    "XMNR1": ("n", "vcmi", "ibias", "vss", "vss", 6, 0.5, 1),
-    "XMNR2": ("n", "rleg", "ibias", "vss", "vss", 18, 0.5, 3),
-    "XMNS2": ("n", "vcmi", "fast", "rleg", "vss", 4, 0.13, 1),
-    "XMPR": ("p", "vcmi", "vcmi", "xr", "xr", 16, 0.15, 2),
-    "XMPS": ("p", "xr", "fastb", "xr1", "vdd", 4, 0.13, 1),
+    "XMNR1": ("n", "vcmi", "nb", "vss", "vss", 240, 0.5, 24),
+    "XMPR": ("p", "vcmi", "vcmi", "xr", "xr", 192, 0.15, 24),
+    "XMPS": ("p", "xr", "fastb", "xr1", "vdd", 48, 0.13, 12),
     "XMPT": ("p", "tail", "pb", "vdd", "vdd", 280, 0.5, 28),
     "XMP1": ("p", "fa", "inp", "tail", "tail", 160, 0.15, 16),
     "XMP2": ("p", "fb", "inn", "tail", "tail", 160, 0.15, 16),
@@ -47,6 +45,10 @@ TRANSISTORS = {
     "XMX2": ("n", "cmx", "o1b", "vss", "vss", 2, 0.25, 1),
     "XMXC": ("n", "cmp", "ncas2", "cmx", "vss", 4, 0.15, 2),
     "XMPD": ("p", "cmp", "cmp", "vdd", "vdd", 6, 0.3, 1),
+    "XMX3": ("n", "cmy", "o1a", "vss", "vss", 4, 0.25, 2),
+    "XMX4": ("n", "cmy", "o1b", "vss", "vss", 4, 0.25, 2),
+    "XMXD": ("n", "cmq", "ncas2", "cmy", "vss", 8, 0.15, 4),
+    "XMPE": ("p", "cmq", "cmq", "vdd", "vdd", 12.6, 0.3, 2),
     "XMPQ": ("p", "ncm", "cmp", "vdd", "vdd", 9, 0.3, 2),
     "XMND": ("n", "ncm", "ncm", "vss", "vss", 20, 0.5, 2),
     "XMPC3": ("p", "ncas2", "pb", "vdd", "vdd", 4, 0.5, 1),
@@ -70,12 +72,12 @@ TRANSISTORS = {
     "XT3PP": ("p", "bp", "phi2b", "cmc", "vdd", 32, 0.13, 8),
     "XT3NN": ("n", "bn", "phi2d", "cmc", "vss", 16, 0.13, 4),
     "XT3NP": ("p", "bn", "phi2b", "cmc", "vdd", 32, 0.13, 8),
-    "XT4PN": ("n", "bp", "phi1ed", "cmp", "vss", 16, 0.13, 4),
-    "XT4PP": ("p", "bp", "phi1eb", "cmp", "vdd", 32, 0.13, 8),
-    "XT4NN": ("n", "bn", "phi1ed", "cmp", "vss", 16, 0.13, 4),
-    "XT4NP": ("p", "bn", "phi1eb", "cmp", "vdd", 32, 0.13, 8),
-    "XT5N": ("n", "cmc", "phi1ed", "cmp", "vss", 16, 0.13, 4),
-    "XT5P": ("p", "cmc", "phi1eb", "cmp", "vdd", 32, 0.13, 8),
+    "XT4PN": ("n", "bp", "phi1ed", "cmq", "vss", 16, 0.13, 4),
+    "XT4PP": ("p", "bp", "phi1eb", "cmq", "vdd", 32, 0.13, 8),
+    "XT4NN": ("n", "bn", "phi1ed", "cmq", "vss", 16, 0.13, 4),
+    "XT4NP": ("p", "bn", "phi1eb", "cmq", "vdd", 32, 0.13, 8),
+    "XT5N": ("n", "cmc", "phi1ed", "cmq", "vss", 16, 0.13, 4),
+    "XT5P": ("p", "cmc", "phi1eb", "cmq", "vdd", 32, 0.13, 8),
     "XMPI1": ("p", "phi1ei", "phi1e", "vdd", "vdd", 2, 0.13, 1),
     "XMNI1": ("n", "phi1ei", "phi1e", "vss", "vss", 1, 0.13, 1),
     "XMPI3": ("p", "fastb", "fast", "vdd", "vdd", 1, 0.13, 1),
@@ -94,8 +96,8 @@ TRANSISTORS = {
 
 # Resistors: ends, w (um), l (um)
 RESISTORS = {
-    "XRR1": ("vdd", "xr1", 0.5, 14),
-    "XRR2": ("xr1", "xr", 0.5, 42),
+    "XRR1": ("vdd", "xr1", 6, 14),
+    "XRR2": ("xr1", "xr", 6, 42),
     "XRZA": ("o1a", "za", 2, 6),
     "XRZB": ("o1b", "zb", 2, 6),
 }
@@ -103,7 +105,7 @@ RESISTORS = {
 # MIM capacitors: top plate, bottom plate, side (um), units
 CAPACITORS = {
     "XCX": ("vdd", "xr", 12.9, 4),
-    "XCV": ("vcmi", "vss", 12.9, 12),
+    "XCV": ("vcmi", "vss", 12.9, 4),
     "XCCA": ("za", "outp", 12.9, 10),
     "XCCB": ("zb", "outn", 12.9, 10),
     "XCSP": ("outp", "cmc", 14, 1),
@@ -113,7 +115,7 @@ CAPACITORS = {
 }
 
 PORTS = ["vdd", "vss", "ibias", "fast", "phi1e", "phi2", "inp", "inn", "outp", "outn", "vcm", "vcmi"]
-PROBED = ["tail", "fa", "fb", "o1a", "o1b", "cmc", "cmp", "ncm", "ap", "an", "bp", "bn", "pb", "nb"]
+PROBED = ["tail", "fa", "fb", "o1a", "o1b", "cmc", "cmp", "cmq", "ncm", "ap", "an", "bp", "bn", "pb", "nb"]
 
 # mirrored net pairs, whose columns are placed symmetrically
 PAIRS = [("inp", "inn"), ("fa", "fb"), ("o1a", "o1b"), ("outp", "outn"), ("sa", "sb"), ("za", "zb"),
@@ -410,7 +412,7 @@ def build():
 
     # place bias, replica and clock buffers
     plan.row([plan.device(name) for name in ("XMN0", "XMNL1", "XMNL2", "XMNS1", "XMNB", "XMNC1", "XMNC2", "XMNPC",
-                                              "XMNC5", "XMNC6", "XMND", "XMXC", "XMNR1", "XMNR2", "XMNS2")])
+                                              "XMNC5", "XMNC6", "XMND", "XMXC", "XMXD", "XMNR1")])
     plan.row([plan.device(name) for name in ("XMNI1", "XMNI4", "XMNI5", "XMNI3", "XMNI2", "XMNI6", "XMNI7")])
 
     # place the fold sinks
@@ -420,7 +422,8 @@ def build():
 
     # place cascodes and common-mode sense
     left, right = halves(plan, "XMN3", "XMN4")
-    plan.row([plan.device("XMX1")] + left, right=right + [plan.device("XMX2")])
+    plan.row([plan.device("XMX3"), plan.device("XMX1")] + left,
+             right=right + [plan.device("XMX2"), plan.device("XMX4")])
 
     # place the second stage
     cascode_left, cascode_right = halves(plan, "XMN5C", "XMN6C")
@@ -459,7 +462,7 @@ def build():
     plan.row([edge[0]] + pair[:len(pair) // 2], right=pair[len(pair) // 2:] + [edge[1]])
 
     # place bias and common-mode p devices, clock buffers
-    plan.row([plan.device(name) for name in ("XMP0", "XMPN", "XMPC", "XMPC1", "XMPC2", "XMPC3", "XMPD", "XMPQ",
+    plan.row([plan.device(name) for name in ("XMP0", "XMPN", "XMPC", "XMPC1", "XMPC2", "XMPC3", "XMPD", "XMPE", "XMPQ",
                                               "XMPS", "XMPR")])
     plan.row([plan.device(name) for name in ("XMPI1", "XMPI4", "XMPI5", "XMPI3", "XMPI2", "XMPI6", "XMPI7")])
 

@@ -209,5 +209,5 @@ def test_every_switch_has_a_time():
         assert switch.time(6.25e-9) > 0, switch.name
     cmfb = {switch.name: switch for switch in switches.stage_switches()}
     assert cmfb["cmfb_ap_outp"].time(6.25e-9) == pytest.approx(25e-9)
-    assert cmfb["cmfb_cmc_cmp"].time(6.25e-9) == pytest.approx(12.5e-9)
+    assert cmfb["cmfb_cmc_cmq"].time(6.25e-9) == pytest.approx(12.5e-9)
     assert cmfb["input_b0"].time(6.25e-9) == pytest.approx(15.625e-9)

@@ -46,18 +46,18 @@ C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=pb}
 C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
 T {pbias diode 2.5 uA/um} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPN l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPN l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=nb}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vdd}
-T {nbias feed 20 uA} 1560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MNB l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nbias feed 80 uA, nb up in reset} 1560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MNB l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l25 lab=nb}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} 1940 30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1940 0 0 1 {name=l28 lab=vss}
-T {nbias diode 20 uA} 1880 50 0 0 0.2 0.2 {}
+T {nbias diode 80 uA} 1880 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MPC l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 30 0 1 {name=l29 lab=ncas}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=pb}
@@ -94,39 +94,27 @@ C {lab_pin.sym} 1260 220 0 0 {name=l50 lab=pcas}
 C {lab_pin.sym} 1300 190 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1300 220 0 1 {name=l52 lab=vdd}
 T {triode drop for source Vsd} 1240 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 220 0 0 {name=MNR1 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 220 0 0 {name=MNR1 l=0.5u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 190 0 1 {name=l53 lab=vcmi}
-C {lab_pin.sym} 1580 220 0 0 {name=l54 lab=ibias}
+C {lab_pin.sym} 1580 220 0 0 {name=l54 lab=nb}
 C {lab_pin.sym} 1620 250 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 220 0 1 {name=l56 lab=vss}
-T {replica 10 uA fixed} 1560 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 220 0 0 {name=MNR2 l=0.5u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 190 0 1 {name=l57 lab=rleg}
-C {lab_pin.sym} 1900 220 0 0 {name=l58 lab=ibias}
-C {lab_pin.sym} 1940 250 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1940 220 0 1 {name=l60 lab=vss}
-T {replica 30 uA fast leg} 1880 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 220 0 0 {name=MNS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 190 0 1 {name=l61 lab=vcmi}
-C {lab_pin.sym} 2220 220 0 0 {name=l62 lab=fast}
-C {lab_pin.sym} 2260 250 0 1 {name=l63 lab=rleg}
-C {lab_pin.sym} 2260 220 0 1 {name=l64 lab=vss}
-T {leg switch Ron small} 2200 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MPR l=0.15u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica sink 24x nb, 480 uA fast} 1560 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MPR l=0.15u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l65 lab=vcmi}
 C {lab_pin.sym} -20 440 0 0 {name=l66 lab=vcmi}
 C {lab_pin.sym} 20 410 0 1 {name=l67 lab=xr}
 C {lab_pin.sym} 20 440 0 1 {name=l68 lab=xr}
-T {pair density replica} -40 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 440 0 0 {name=RR1 w=0.5e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {pair density, low Zout on vcmi} -40 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 440 0 0 {name=RR1 w=6e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 410 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 320 470 0 1 {name=l70 lab=xr1}
-T {tail headroom 0.3 V at 40 uA} 280 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 440 0 0 {name=RR2 w=0.5e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {tail headroom drop at 480 uA} 280 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 440 0 0 {name=RR2 w=6e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 410 0 1 {name=l71 lab=xr1}
 C {lab_pin.sym} 640 470 0 1 {name=l72 lab=xr}
-T {same drop at 10 uA} 600 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 440 0 0 {name=MPS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same drop at 120 uA} 600 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 440 0 0 {name=MPS l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 470 0 1 {name=l73 lab=xr}
 C {lab_pin.sym} 940 440 0 0 {name=l74 lab=fastb}
 C {lab_pin.sym} 980 410 0 1 {name=l75 lab=xr1}
@@ -136,10 +124,10 @@ C {sg13g2_pr/cap_cmim.sym} 1280 440 0 0 {name=CX model=cap_cmim w=12.9e-6 l=12.9
 C {lab_pin.sym} 1280 410 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1280 470 0 1 {name=l78 lab=xr}
 T {bypass replica drop} 1240 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 440 0 0 {name=CV model=cap_cmim w=12.9e-6 l=12.9e-6 m=12 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 440 0 0 {name=CV model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1600 410 0 1 {name=l79 lab=vcmi}
 C {lab_pin.sym} 1600 470 0 1 {name=l80 lab=vss}
-T {3 pF top plate reservoir} 1560 490 0 0 0.2 0.2 {}
+T {1 pF local decoupling} 1560 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 440 0 0 {name=MPT l=0.5u w=280u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 470 0 1 {name=l81 lab=tail}
 C {lab_pin.sym} 1900 440 0 0 {name=l82 lab=pb}
@@ -265,7 +253,7 @@ C {lab_pin.sym} 660 1130 0 1 {name=l161 lab=cmp}
 C {lab_pin.sym} 620 1100 0 0 {name=l162 lab=cmp}
 C {lab_pin.sym} 660 1070 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 660 1100 0 1 {name=l164 lab=vdd}
-T {1/16 of MP7 so cmp is the load gate} 600 1150 0 0 0.2 0.2 {}
+T {1/16 of MP7, first-stage CM sense} 600 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1100 0 0 {name=MPQ l=0.3u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1130 0 1 {name=l165 lab=ncm}
 C {lab_pin.sym} 940 1100 0 0 {name=l166 lab=cmp}
@@ -439,25 +427,25 @@ T {mid-rail Ron at ss_cold} 280 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1980 0 0 {name=T4PN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1950 0 1 {name=l273 lab=bp}
 C {lab_pin.sym} 620 1980 0 0 {name=l274 lab=phi1ed}
-C {lab_pin.sym} 660 2010 0 1 {name=l275 lab=cmp}
+C {lab_pin.sym} 660 2010 0 1 {name=l275 lab=cmq}
 C {lab_pin.sym} 660 1980 0 1 {name=l276 lab=vss}
 T {mid-rail Ron at ss_cold} 600 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1980 0 0 {name=T4PP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2010 0 1 {name=l277 lab=bp}
 C {lab_pin.sym} 940 1980 0 0 {name=l278 lab=phi1eb}
-C {lab_pin.sym} 980 1950 0 1 {name=l279 lab=cmp}
+C {lab_pin.sym} 980 1950 0 1 {name=l279 lab=cmq}
 C {lab_pin.sym} 980 1980 0 1 {name=l280 lab=vdd}
 T {mid-rail Ron at ss_cold} 920 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1980 0 0 {name=T4NN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1950 0 1 {name=l281 lab=bn}
 C {lab_pin.sym} 1260 1980 0 0 {name=l282 lab=phi1ed}
-C {lab_pin.sym} 1300 2010 0 1 {name=l283 lab=cmp}
+C {lab_pin.sym} 1300 2010 0 1 {name=l283 lab=cmq}
 C {lab_pin.sym} 1300 1980 0 1 {name=l284 lab=vss}
 T {mid-rail Ron at ss_cold} 1240 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1980 0 0 {name=T4NP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 2010 0 1 {name=l285 lab=bn}
 C {lab_pin.sym} 1580 1980 0 0 {name=l286 lab=phi1eb}
-C {lab_pin.sym} 1620 1950 0 1 {name=l287 lab=cmp}
+C {lab_pin.sym} 1620 1950 0 1 {name=l287 lab=cmq}
 C {lab_pin.sym} 1620 1980 0 1 {name=l288 lab=vdd}
 T {mid-rail Ron at ss_cold} 1560 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1980 0 0 {name=MPI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -547,12 +535,36 @@ T {drives 164u of gates} 2200 2910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3080 0 0 {name=T5N l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3050 0 1 {name=l378 lab=cmc}
 C {lab_pin.sym} -20 3080 0 0 {name=l379 lab=phi1ed}
-C {lab_pin.sym} 20 3110 0 1 {name=l380 lab=cmp}
+C {lab_pin.sym} 20 3110 0 1 {name=l380 lab=cmq}
 C {lab_pin.sym} 20 3080 0 1 {name=l381 lab=vss}
 T {cmc to its bias in phi1e} -40 3130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 3080 0 0 {name=T5P l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 3110 0 1 {name=l382 lab=cmc}
 C {lab_pin.sym} 300 3080 0 0 {name=l383 lab=phi1eb}
-C {lab_pin.sym} 340 3050 0 1 {name=l384 lab=cmp}
+C {lab_pin.sym} 340 3050 0 1 {name=l384 lab=cmq}
 C {lab_pin.sym} 340 3080 0 1 {name=l385 lab=vdd}
 T {cmc to its bias in phi1e} 280 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3080 0 0 {name=MX3 l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 3050 0 1 {name=l386 lab=cmy}
+C {lab_pin.sym} 620 3080 0 0 {name=l387 lab=o1a}
+C {lab_pin.sym} 660 3110 0 1 {name=l388 lab=vss}
+C {lab_pin.sym} 660 3080 0 1 {name=l389 lab=vss}
+T {1/16 of MN5 same finger} 600 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3080 0 0 {name=MX4 l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 3050 0 1 {name=l390 lab=cmy}
+C {lab_pin.sym} 940 3080 0 0 {name=l391 lab=o1b}
+C {lab_pin.sym} 980 3110 0 1 {name=l392 lab=vss}
+C {lab_pin.sym} 980 3080 0 1 {name=l393 lab=vss}
+T {1/16 of MN5 same finger} 920 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3080 0 0 {name=MXD l=0.15u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 3050 0 1 {name=l394 lab=cmq}
+C {lab_pin.sym} 1260 3080 0 0 {name=l395 lab=ncas2}
+C {lab_pin.sym} 1300 3110 0 1 {name=l396 lab=cmy}
+C {lab_pin.sym} 1300 3080 0 1 {name=l397 lab=vss}
+T {1/8 of MN5C} 1240 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3080 0 0 {name=MPE l=0.3u w=12.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 3110 0 1 {name=l398 lab=cmq}
+C {lab_pin.sym} 1580 3080 0 0 {name=l399 lab=cmq}
+C {lab_pin.sym} 1620 3050 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} 1620 3080 0 1 {name=l401 lab=vdd}
+T {1/8 of MP7, width centres output CM} 1560 3130 0 0 0.2 0.2 {}
