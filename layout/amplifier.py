@@ -48,7 +48,7 @@ TRANSISTORS = {
     "XMX3": ("n", "cmy", "o1a", "vss", "vss", 4, 0.25, 2),
     "XMX4": ("n", "cmy", "o1b", "vss", "vss", 4, 0.25, 2),
     "XMXD": ("n", "cmq", "ncas2", "cmy", "vss", 8, 0.15, 4),
-    "XMPE": ("p", "cmq", "cmq", "vdd", "vdd", 12.6, 0.3, 2),
+    "XMPE": ("p", "cmq", "cmq", "vdd", "vdd", 12.7, 0.3, 2),
     "XMPQ": ("p", "ncm", "cmp", "vdd", "vdd", 9, 0.3, 2),
     "XMND": ("n", "ncm", "ncm", "vss", "vss", 20, 0.5, 2),
     "XMPC3": ("p", "ncas2", "pb", "vdd", "vdd", 4, 0.5, 1),
@@ -106,6 +106,7 @@ RESISTORS = {
 CAPACITORS = {
     "XCX": ("vdd", "xr", 12.9, 4),
     "XCV": ("vcmi", "vss", 12.9, 4),
+    "XCQ": ("vdd", "cmq", 12.9, 1),
     "XCCA": ("za", "outp", 12.9, 10),
     "XCCB": ("zb", "outn", 12.9, 10),
     "XCSP": ("outp", "cmc", 14, 1),
@@ -473,7 +474,7 @@ def build():
 
     # place capacitors
     plan.row([plan.capacitor("XCCA"), plan.capacitor("XCSP"), plan.capacitor("XCRP")],
-             [plan.capacitor("XCX"), plan.capacitor("XCV")],
+             [plan.capacitor("XCX"), plan.capacitor("XCV"), plan.capacitor("XCQ")],
              [plan.capacitor("XCRN"), plan.capacitor("XCSN"), plan.capacitor("XCCB")])
 
     missing = (set(TRANSISTORS) | set(RESISTORS) | set(CAPACITORS)) - plan.names

@@ -562,9 +562,13 @@ C {lab_pin.sym} 1260 3080 0 0 {name=l395 lab=ncas2}
 C {lab_pin.sym} 1300 3110 0 1 {name=l396 lab=cmy}
 C {lab_pin.sym} 1300 3080 0 1 {name=l397 lab=vss}
 T {1/8 of MN5C} 1240 3130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3080 0 0 {name=MPE l=0.3u w=12.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3080 0 0 {name=MPE l=0.3u w=12.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 3110 0 1 {name=l398 lab=cmq}
 C {lab_pin.sym} 1580 3080 0 0 {name=l399 lab=cmq}
 C {lab_pin.sym} 1620 3050 0 1 {name=l400 lab=vdd}
 C {lab_pin.sym} 1620 3080 0 1 {name=l401 lab=vdd}
 T {1/8 of MP7, width centres output CM} 1560 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 3080 0 0 {name=CQ model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 3050 0 1 {name=l402 lab=vdd}
+C {lab_pin.sym} 1920 3110 0 1 {name=l403 lab=cmq}
+T {holds cmq against T4 and T5 charge} 1880 3130 0 0 0.2 0.2 {}
