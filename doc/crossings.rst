@@ -294,25 +294,83 @@ At ff_cold (1.32 V, -40 C) through four full-scale conversions, 1307 MOS devices
 
 Sixteen devices exceed the kit's 1.6 V, all in the two bootstrap switches. In each, the input device (xminput), the five segment switches (xmsw_b0 to xmsw_b3b) and the follower (xmfollow) see 2.003 V (negative side) or 1.997 V (positive side) gate to bulk, and the discharge cascode (xmcascode) sees the same drain to bulk, because its drain is the bootstrapped gate. Every other device stays at or below 1.575 V.
 
+Block benches after the comparator and nulling-resistor changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's strobe switch then moved below its sink, and the amplifier's nulling resistor became 780 ohm with a parallel leg switched in by the rate pin at 20 MS/s. The block benches were run again at the four crossings with ``signoff sim crossings/crossings.toml noise comparator loop amplifier_loop switches -j 2`` on the circuits of commit 21c8113, with the amplifier extracted. The stage, sweep, terminal and offset runs were not repeated. The amplifier's own SC-CMFB replica and faster VCMI replica came after this run and are not in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 8 14 14 14 14
+
+   * - figure
+     - limit
+     - rate
+     - slow_cold
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - comparator.offset_mv (no mismatch)
+     - ±5 mV
+     -
+     - 1.56
+     - 0.69
+     - 0.19
+     - 2.81
+   * - switches.worst_ratio
+     - ≤ 0.1
+     - 20
+     - **0.103**
+     - 0.037
+     - 0.063
+     - 0.049
+   * - loop.phase_margin_deg
+     - ≥ 55
+     - 20 / 5
+     - 88.6 / 65.4
+     - 58.0 / **51.4**
+     - 62.0 / 57.2
+     - 75.3 / 69.3
+   * - loop.op_error_mv
+     - ≤ 5
+     - 20 / 5
+     - 2.30 / 0.22
+     - 0.48 / 0.21
+     - 3.02 / 1.53
+     - 1.16 / 1.05
+   * - noise.input_uv
+     - ≤ 150
+     - 20
+     - 145.5
+     - **157.3**
+     - **159.2**
+     - 113.7
+   * - amplifier_loop.phase_margin_deg
+     - ≥ 55
+     - 20 / 5
+     - 99.8 / 69.0
+     - 57.9 / **52.3**
+     - 64.8 / 58.8
+     - 75.8 / **no value**
+
+The amplifier_loop bench at ff_wcs and 5 MS/s stopped in its start-up operating point with a singular matrix on an extracted inner net, so that combination has no figure.
+
 Open items
 ----------
 
-What misses at the crossings, as seen. None of it is mended here.
-
-Comparator threshold at ff_wcs
-   The +Vref/2 trip point is 6.60 mV above nominal against ±5 mV, with 11.3 mV of tap dip. The locked ff_cold, which differs only in its best-case passives, gives 5.56 mV, so the worst-case passives move the trip point by about 1 mV more.
+What misses at the crossings, as seen in the runs above. None of it is mended here. The comparator threshold at ff_wcs, 6.60 mV in the first run, is 2.81 mV after the comparator change, and the loop operating point is within 5 mV at every crossing after the nulling-resistor change.
 
 Switch time constant at slow_cold
-   The CMFB switch between cmc and cmp reaches 970 Ω at 0.468 V against 1.33 pF, 0.103 of its two master periods. slow_cold is the locked ss_cold, so the sign-off run must give the same figure there.
+   The CMFB gate between cmc and its phi1e bias reaches 970 ohm at 0.468 V against 1.33 pF, 0.103 of its two master periods. slow_cold is the locked ss_cold, where the sign-off run judges the same gate, now 18/36 um.
 
 Loop phase margin at fast_hot_low, 5 MS/s
-   The amplify-phase loop has 51.9° at a 20.5 MHz crossover and the amplifier alone 52.8°, against 55°. Its DC loop gain there is 52.4 dB (48.3 dB at 20 MS/s), against 67.7 dB at slow_cold.
+   The amplify-phase loop has 51.4 deg and the amplifier alone 52.3 deg, against 55 deg. Its DC loop gain there is 52.4 dB (48.4 dB at 20 MS/s), against 67.6 dB at slow_cold.
 
-Loop operating point
-   The loop bench's .ac operating point differs from the amplify-phase transient by 6.61 mV at ff_wcs and 5.24 mV at slow_cold (20 MS/s), against 5 mV.
+Input noise at 105 C
+   The estimate exceeds 150 uV at fast_hot_low (157.3 uV) and ss_bcs (159.2 uV), where sampling alone gives 93.8 uV with the best-case capacitors. It is 145.5 uV at slow_cold and 113.7 uV at ff_wcs.
 
-Input noise at every crossing
-   The estimate exceeds 150 µV at all four crossings, most at ss_bcs (166.2 µV, of which 93.8 µV come from sampling and 137.2 µV from the amplifier). The amplifier's share is 130 to 144 µV against its 90 µV budget, spread over many devices (the two largest, extracted devices x252 and x472, 5% each). slow_cold gives 158.5 µV, so the locked ss_cold misses too.
+amplifier_loop at ff_wcs, 5 MS/s
+   The bench's start-up operating point does not solve.
 
 Terminal voltages
    The bootstrap switches hold their devices 2.0 V gate to bulk and drain to bulk at ff_cold, against the kit's 1.6 V.

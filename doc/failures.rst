@@ -90,6 +90,15 @@ First-stage short at ss_cold
 Phase margin at 5 MS/s
    The loop bench gave 56.6 deg at ff_cold and 5 MS/s against the design target of 65 deg, because the second stage's transconductance falls with the 5 MS/s bias while the nulling resistor stays fixed. A 6 um nulling resistor gave 66.5 deg or more at every corner but raised the input noise at ss_cold to 164 uV (noise bench), because it widened the loop's bandwidth at 20 MS/s. The nulling resistor is now 780 ohm, with a 3.1 um resistor switched in parallel by the rate pin at 20 MS/s. On the extracted amplifier this gives 62.0 deg at ff_cold and 5 MS/s, 67.4 deg at ff_cold and 20 MS/s, and 145.5 uV of noise at ss_cold (loop and noise benches).
 
+Slow common-mode mode
+   The loop bench's operating point differed from the end of its amplify-phase transient by 6.4 mV at tt and 8.4 mV at ss_hot at 20 MS/s, and the output common mode at the back end's sampling instant reached 40.8 mV at ss_hot and 5 MS/s (stage bench, extracted). The SC-CMFB switches of phi1e tied about 2 pF to cmp, the diode node of the first-stage common-mode loop, which rang and ended phi1e away from its amplify value, and their turn-off charge kicked cmp by 53 mV. The phi1e bias of the SC-CMFB now comes from a node of its own, cmq, a one-eighth copy of the second stage outside the first-stage loop, held by a 0.25 pF MIM unit. Its diode width sets the output common mode, and the spread between corners stays about 37 mV, because the diode's source-drain voltage equals its gate voltage while the load's is VDD - VCM.
+
+VCMI replica too weak
+   VCMI relaxed with about 100 ns at ss_cold after the top plates first connected, because the replica's output impedance was 12 to 16 kohm against 7 to 10 pF. The replica now runs at 12 times the current at the same current densities, with 1 pF of local decoupling, and its sink is mirrored from nb, whose feed and diode were made four times stronger so that nb settles within the 4-cycle reset. VCMI is then settled by the first measured conversion, and the summing-node common mode at the end of phi2 is within 10 mV of VCMI at ss_cold and ss_hot (stage bench, schematic). The supply power at tt rose to 3.39 mW at 20 MS/s.
+
+Switch time constant of the cmc tie
+   With the new bias node the gate that ties cmc to cmq in phi1e read 0.106 of its phase time at ss_cold (switches bench). A 20 um NMOS half brought it down but its turn-off charge moved the output common mode at ff_cold and 5 MS/s to +20.5 mV, so the gate is 18/36 um.
+
 Start-up servo at 105 C
    The loop bench stopped at ss_hot because its start-up servo left the output common mode 30 mV from vcm. The wider SC-CMFB switches leak about a nanoampere at 105 C, which drops most of a volt across the servo's 1 Gohm. That servo now works through 1 Mohm, and it only sets the starting point of the transient.
 
@@ -113,3 +122,9 @@ Offset from the reference devices
 
 Threshold moved by the pin network
    Driven through the real pin network, the +Vref/2 comparator tripped at +221.7 mV at tt (comparator bench). When the shared tail fell at the strobe edge it pulled the input pins down through the input devices' gate capacitance, and the 100 ohm pins recovered only after the decision. With one shared tail the pair at 0.7 V has far more transconductance than the pair at 0.5 V, so the pins' common-mode step against the taps moved the trip point. Each pair now has its own tail, a strobe switch above a current sink, with both sinks mirrored from one bias. The trip error in the comparator bench was then +2.7 mV at tt and +3.7 mV at ss_cold.
+
+Trip point moved by the other comparators' kick
+   The +Vref/2 comparator tripped 5.56 mV high at ff_cold (comparator bench). Its own kick was small, but the two comparators far from their thresholds pull vinp down much more than vinn at the strobe, because their vinp devices are fully on. The tail, switched above its sink, shared charge with the discharged sink node and fell about 0.2 V within 50 ps, and the pins sit behind 100 ohm while the taps sit on 2 pF. The strobe switch now sits below a sink of 24 um, so the tail is no longer pulled down by charge sharing and the dip of the bias line softens the start of the tail current. The trip error is now +1.06 to +1.69 mV at the four corners and the offset sigma 2.85 mV over 30 samples at tt (comparator bench), and the decision at 1 mV at ss_cold takes 1.53 ns.
+
+Coarse trip point
+   The 50-decision ramp moved the input 1 mV a decision, so it could only place the trip point within 1 mV, and it cost 80 CPU-seconds a run. The comparator bench now bisects in nine decisions, steered by a bench-only source from the last decision, to 0.125 mV, in about 19 CPU-seconds.
