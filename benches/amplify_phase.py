@@ -343,8 +343,19 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) ab
                      r"|could not be simulated|no such vector|no convergence", re.IGNORECASE | re.MULTILINE)
 
 
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
+
 def log_failures(text):
-    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    """Failure lines of an ngspice log.
+
+    A singular-matrix warning that gmin or source stepping then resolved is not a failure, because the
+    extracted amplifier has inner nets that start singular before gmin is applied.
+    """
+    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    if RECOVERED.search(text):
+        failures = [line for line in failures if not line.lower().startswith("warning: singular matrix")]
+    return failures
 
 
 class Simulator:

@@ -197,6 +197,14 @@ def test_printed_values():
         phase.read_prints("v(cmc) = 6.0x-01\n", ["v(cmc)"])
 
 
+def test_singular_warning_counts_only_without_recovery():
+    print("a singular start that gmin stepping resolves is no failure")
+    recovered = "Warning: singular matrix:  check node xamp.n1\nNote: Dynamic gmin stepping completed\n"
+    assert phase.log_failures(recovered) == []
+    assert phase.log_failures("Warning: singular matrix:  check node xamp.n1\n")
+    assert phase.log_failures("Error: singular matrix\nNote: Dynamic gmin stepping completed\n")
+
+
 def test_log_failures():
     assert phase.log_failures("Note: Starting dynamic gmin stepping\nrppd_volts = 1\n") == []
     assert phase.log_failures("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
