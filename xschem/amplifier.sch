@@ -218,13 +218,13 @@ C {lab_pin.sym} 1260 880 0 0 {name=l138 lab=phi2d}
 C {lab_pin.sym} 1300 850 0 1 {name=l139 lab=o1b}
 C {lab_pin.sym} 1300 880 0 1 {name=l140 lab=vdd}
 T {low Vth length for 1.08 V} 1240 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 880 0 0 {name=TSN l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 880 0 0 {name=TSN l=0.13u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 850 0 1 {name=l141 lab=outp}
 C {lab_pin.sym} 1580 880 0 0 {name=l142 lab=phi2b}
 C {lab_pin.sym} 1620 910 0 1 {name=l143 lab=outn}
 C {lab_pin.sym} 1620 880 0 1 {name=l144 lab=vss}
 T {clears residue at ss 1.08 V} 1560 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 880 0 0 {name=TSP l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 880 0 0 {name=TSP l=0.13u w=72u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 910 0 1 {name=l145 lab=outp}
 C {lab_pin.sym} 1900 880 0 0 {name=l146 lab=phi2d}
 C {lab_pin.sym} 1940 850 0 1 {name=l147 lab=outn}
