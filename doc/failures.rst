@@ -39,6 +39,12 @@ Duplicate wire loads
 Timestep too small at 5 MS/s
    With the extracted amplifier the stage bench at tt and 5 MS/s stopped at 2.16 us with "timestep too small" on node clk. The synthesised clockgen netlist had no capacitance on any of its nets. Every clockgen net now carries an estimated wire load of 1 fF plus 0.5 fF for each pin, and the run finishes (deviation 6.9 uV, stage bench at tt).
 
+Stage step at 5 MS/s
+   Raising the stage bench's maximum step from 0.5 ns to a twelfth of the master period (2.1 ns at 5 MS/s) moved the nominal figures at tt by under 0.5 uV and cut the run by a third, but with the amplifier's own SC-CMFB replica the whole sign-off then stopped at 5 MS/s with "timestep too small" on vrefp at tt and on vcm at ss_cold. The bench keeps the 0.5 ns step. A relative tolerance of 2e-3 or a trtol of 14 saved 18% of a run but moved held_residue by 13 uV, so neither is used.
+
+Singular start of the extracted amplifier
+   The switches bench stopped at ff_cold because ngspice reported a singular matrix on an inner joint of the replica's resistor, although gmin stepping then solved the operating point. The command benches now count a singular-matrix warning as a failure only when neither gmin nor source stepping completes.
+
 bootstrap_switch
 ----------------
 
@@ -88,7 +94,7 @@ First-stage short at ss_cold
    With L = 0.15 um second-stage devices the first-stage outputs sat so high at ss_cold that the short switch's NMOS was off, so the previous residue survived the reset. The second-stage devices and their replica moved to L = 0.25 um, the cascode replica was matched to the cascode's current density, and the short switch moved to L = 0.2 um.
 
 Phase margin at 5 MS/s
-   The loop bench gave 56.6 deg at ff_cold and 5 MS/s against the design target of 65 deg, because the second stage's transconductance falls with the 5 MS/s bias while the nulling resistor stays fixed. A 6 um nulling resistor gave 66.5 deg or more at every corner but raised the input noise at ss_cold to 164 uV (noise bench), because it widened the loop's bandwidth at 20 MS/s. The nulling resistor is now 780 ohm, with a 3.1 um resistor switched in parallel by the rate pin at 20 MS/s. On the extracted amplifier this gives 62.0 deg at ff_cold and 5 MS/s, 67.4 deg at ff_cold and 20 MS/s, and 145.5 uV of noise at ss_cold (loop and noise benches).
+   The loop bench gave 56.6 deg at ff_cold and 5 MS/s against the design target of 65 deg, because the second stage's transconductance falls with the 5 MS/s bias while the nulling resistor stays fixed. A 6 um nulling resistor gave 66.5 deg or more at every corner but raised the input noise at ss_cold to 164 uV (noise bench), because it widened the loop's bandwidth at 20 MS/s. The nulling resistor is now 780 ohm, with a 3.1 um resistor switched in parallel by the rate pin at 20 MS/s. On the extracted amplifier this gives 62.0 deg at ff_cold and 5 MS/s, 67.4 deg at ff_cold and 20 MS/s, and 145.5 uV of noise at ss_cold (loop and noise benches). The whole sign-off, with the amplifier's later changes, gives at least 62.5 deg (ss_hot, 5 MS/s) and at most 145.3 uV (ss_cold, 20 MS/s).
 
 Slow common-mode mode
    The loop bench's operating point differed from the end of its amplify-phase transient by 6.4 mV at tt and 8.4 mV at ss_hot at 20 MS/s, and the output common mode at the back end's sampling instant reached 40.8 mV at ss_hot and 5 MS/s (stage bench, extracted). The SC-CMFB switches of phi1e tied about 2 pF to cmp, the diode node of the first-stage common-mode loop, which rang and ended phi1e away from its amplify value, and their turn-off charge kicked cmp by 53 mV. The phi1e bias of the SC-CMFB now comes from a node of its own, cmq, a one-eighth copy of the second stage outside the first-stage loop, held by a 0.25 pF MIM unit. Its diode width sets the output common mode, and the spread between corners stays about 37 mV, because the diode's source-drain voltage equals its gate voltage while the load's is VDD - VCM.
@@ -97,7 +103,13 @@ VCMI replica too weak
    VCMI relaxed with about 100 ns at ss_cold after the top plates first connected, because the replica's output impedance was 12 to 16 kohm against 7 to 10 pF. The replica now runs at 12 times the current at the same current densities, with 1 pF of local decoupling, and its sink is mirrored from nb, whose feed and diode were made four times stronger so that nb settles within the 4-cycle reset. VCMI is then settled by the first measured conversion, and the summing-node common mode at the end of phi2 is within 10 mV of VCMI at ss_cold and ss_hot (stage bench, schematic). The supply power at tt rose to 3.39 mW at 20 MS/s.
 
 Switch time constant of the cmc tie
-   With the new bias node the gate that ties cmc to cmq in phi1e read 0.106 of its phase time at ss_cold (switches bench). A 20 um NMOS half brought it down but its turn-off charge moved the output common mode at ff_cold and 5 MS/s to +20.5 mV, so the gate is 18/36 um.
+   With the new bias node the gate that ties cmc to cmq in phi1e read 0.106 of its phase time at ss_cold (switches bench). A 20 um NMOS half brought it down but its turn-off charge moved the output common mode at ff_cold and 5 MS/s to +20.5 mV, so the gate is 18/36 um. A whole sign-off then read 0.1016 at ss_cold on the output short (outp to outn, 3.5T), which is now 72/72 um instead of 60/60 um, and the next one read 0.0961 on the cmc gate.
+
+Output common mode at ss_cold (open)
+   The project row holds the output common mode within ±20 mV of VCM at the back end's sampling instant. Three attempts were made. Larger sensing capacitors (20 um) and a 0.5 um wider bias diode each moved the common mode by about 30% and 19 mV at tt, in opposite directions, but no single sizing held every corner (loop bench transients). The SC-CMFB bias then moved to the replica node cmq, which brought the worst of the schematic runs to -18.9 mV at ss_cold. With the cmc gate at 18/36 um and the amplifier extracted, the whole sign-off gives -22.3 mV at ss_cold and 20 MS/s. A servo on the replica, which would set the diode's source-drain voltage to VDD - VCM, is not built.
+
+Loop operating point at 20 MS/s (open)
+   The loop bench's operating point must be within 5 mV of its transient. Three attempts were made: the switched nulling resistor (2.0 mV at ss_hot in the loop bench), the bias replica cmq (4.89 mV at ss_cold on the schematic), and both together with the extracted amplifier, which gives 9.3 mV at ss_hot and 9.0 mV at ss_cold at 20 MS/s in the whole sign-off. The output common mode still moves at the end of the 20 MS/s amplify phase, so the transient's last point is not a rest point.
 
 Start-up servo at 105 C
    The loop bench stopped at ss_hot because its start-up servo left the output common mode 30 mV from vcm. The wider SC-CMFB switches leak about a nanoampere at 105 C, which drops most of a volt across the servo's 1 Gohm. That servo now works through 1 Mohm, and it only sets the starting point of the transient.

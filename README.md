@@ -16,43 +16,77 @@ mobshift is the front-end sample-and-hold and first gain stage of a 10-bit pipel
 
 The stage computes `vout = 2 vin - (q - 1.5) Vref`, where q is the number of comparators that fired, and the back end reconstructs `D = (q - 1.5) Vref/2 + vout/2`.
 
+The amplifier is drawn (layout/amplifier.py, 202 x 393 um), and every stage bench simulates it as extracted by Magic from that layout, capacitance only. The other cells are simulated from their schematics with estimated wire loads.
+
+![amplifier layout](doc/amplifier_layout.png)
+
 ## Results
 
-Every figure below comes from the whole sign-off run `signoff run signoff/mobshift.toml` on schematic netlists with estimated wire loads. The amplifier has no layout yet, so no figure comes from an extracted layout. Worst means the worst value over the corners and rates that the row names.
+Every figure below comes from one whole sign-off, `bash .ci/run` on a clean clone of commit acbfa04 with an empty HOME, which ran `signoff run` on signoff/amplifier.toml (SIGNOFF PASS) and on signoff/mobshift.toml (SIGNOFF OPEN). In every bench of signoff/mobshift.toml the amplifier is the netlist extracted by Magic from its layout, capacitance only, and every other cell is its schematic with estimated wire loads. signoff's own table calls that configuration's figures "on the schematic", because it judges no layout there. The amplifier_phase_margin row is judged on the extracted amplifier alone. Worst means the worst value over the corners, rates and samples that the row names.
 
-| row | figure | limit | worst value | where | status |
-|---|---|---|---|---|---|
-| conversion_typical | stage.error_mv | ≤ 1.56 mV | 0.498 mV | tt, 5 MS/s (0.494 mV at 20 MS/s) | met |
-| conversion | stage.error_mv | ≤ 1.56 mV | 25.0 mV | ss_cold, 20 MS/s; at most 0.634 mV at the seven other points | open: the bench's next-stage sampler fails at ss_cold |
-| residue_deviation | stage.deviation_uv | ≤ 390 µV | 22.0 mV | ss_cold, 20 MS/s; at most 241 µV at the seven other points | open: same sampler fault |
-| residue_deviation_mismatch | stage.deviation_uv | ≤ 390 µV, 5 samples | 61 µV in the three samples that ran | tt, 20 MS/s | open: samples 1 and 3 stop with timestep too small |
-| settling_error | settling.error_uv | ≤ 200 µV | 439 µV | ss_cold; 167 µV at ss_hot, 13 µV at tt | open |
-| phase_margin | loop.phase_margin_deg | ≥ 55° | 57.2° | ff_cold, 5 MS/s | met |
-| cm_phase_margin | loop.cm_phase_margin_deg | ≥ 45° | 75.1° | ff_cold, 5 MS/s | met |
-| comparator_offset | comparator.offset_mv, sigma of 30 | ≤ 8 mV | 2.95 mV | tt | met |
-| input_noise | noise.input_uv | ≤ 150 µV | 146.8 µV | ss_hot, 20 MS/s | met, as an estimate |
-| power_20msps | stage.supply_mw | ≤ 4 mW | 2.53 mW | tt | met |
-| power_5msps | stage.supply_mw | ≤ 1.3 mW | 0.564 mW | tt | met |
-| startup | startup.conversions | ≤ 10 | 2 | ss_cold, 20 MS/s | met |
-| model_agreement | model.agreement_uv | ≤ 150 µV | | | open: no model yet |
-| comparator_threshold (project) | comparator.offset_mv | ±5 mV | 5.56 mV | ff_cold; 2.7 mV at tt | open |
-| held_residue (project) | stage.held_live_uv | ≤ 100 µV | 183 µV | ss_hot; 58 µV at tt | open |
-| summing_common_mode (project) | stage.sum_cm_mv | ±10 mV | 66 mV | ss_hot, 20 MS/s; 58 mV at ss_cold | open |
-| strobe_after_top_plates (project) | stage.strobe_lag_ps | ≥ 0 ps | 141 ps | ff_cold, 20 MS/s | met |
-| loop_operating_point (project) | loop.op_error_mv | ≤ 5 mV | 0.566 mV | ss_cold, 20 MS/s | met |
+| row | figure | limit | worst value | where | view | status |
+|---|---|---|---|---|---|---|
+| conversion_typical | stage.error_mv | ≤ 1.56 mV | 0.518 mV | tt, 20 MS/s | stage, amplifier extracted | met |
+| conversion | stage.error_mv | ≤ 1.56 mV | 0.580 mV | ff_cold, 20 MS/s | stage, amplifier extracted | met |
+| residue_deviation | stage.deviation_uv | ≤ 390 µV | 16.1 µV | ss_cold, 20 MS/s | stage, amplifier extracted | met |
+| residue_deviation_mismatch | stage.deviation_uv, 5 samples | ≤ 390 µV | 2.30 µV | tt, 20 MS/s, sample 4 | stage, amplifier extracted | met |
+| settling_error | settling.error_uv | ≤ 200 µV | 11.2 µV | ss_hot | stage, amplifier extracted | met |
+| phase_margin | loop.phase_margin_deg | ≥ 55° | 62.5° | ss_hot, 5 MS/s | amplify phase, amplifier extracted | met |
+| cm_phase_margin | loop.cm_phase_margin_deg | ≥ 45° | 84.2° | ff_cold, 20 MS/s | amplify phase, amplifier extracted | met |
+| amplifier_phase_margin | amplifier_loop.phase_margin_deg | ≥ 55° | 63.8° | ff_cold, 5 MS/s | extracted amplifier alone | met |
+| comparator_offset | comparator.offset_mv, sigma of 30 | ≤ 8 mV | 2.85 mV | tt | schematic | met |
+| input_noise | noise.input_uv | ≤ 150 µV | 145.3 µV | ss_cold, 20 MS/s | amplifier extracted | met, as an estimate |
+| power_20msps | stage.supply_mw | ≤ 4 mW | 3.41 mW | tt | stage, amplifier extracted | met |
+| power_5msps | stage.supply_mw | ≤ 1.3 mW | 0.778 mW | tt | stage, amplifier extracted | met |
+| startup | startup.conversions | ≤ 10 | 2 | tt, ss_hot, ss_cold | stage, amplifier extracted | met |
+| model_agreement | model.agreement_uv | ≤ 150 µV | | | | open: no model yet |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_routing | | | | | | open: not built |
+| comparator_threshold (project) | comparator.offset_mv | ±5 mV | 1.81 mV | ff_cold | schematic | met |
+| held_residue (project) | stage.held_live_uv | ≤ 100 µV | 5.71 µV | tt, 20 MS/s | stage, amplifier extracted | met |
+| summing_common_mode (project) | stage.sum_cm_mv | ±10 mV | -7.98 mV | ss_cold, 20 MS/s | stage, amplifier extracted | met |
+| strobe_after_top_plates (project) | stage.strobe_lag_ps | ≥ 0 ps | 137 ps | ff_cold, 20 MS/s | stage, amplifier extracted | met |
+| loop_operating_point (project) | loop.op_error_mv | ≤ 5 mV | 9.32 mV | ss_hot, 20 MS/s | amplify phase, amplifier extracted | open |
+| output_common_mode (project) | stage.out_cm_mv | ±20 mV | -22.3 mV | ss_cold, 20 MS/s | stage, amplifier extracted | open |
+| skewed_deviation (project) | settling.skewed_deviation_uv | ≤ 390 µV | 19.5 µV | ss_cold | stage, amplifier extracted | met |
+| switch_time_constants (project) | switches.worst_ratio | ≤ 0.1 | 0.0961 | ss_cold | amplifier extracted | met |
 
-Rows that are not met yet, and the parts of the specification that are not built, are listed in signoff/pending, which CI prints. The noise figure is an estimate from kT/C plus .noise of the amplify-phase loop, because ngspice has no periodic noise analysis.
+Rows that are not met, and the parts of the specification that are not built, are listed in signoff/pending, which CI prints. The noise figure is an estimate from kT/C plus .noise of the amplify-phase loop, because ngspice has no periodic noise analysis. Both planted faults were caught in that run.
+
+## CPU time
+
+The same run took 245.5 CPU-minutes and 34.6 minutes of wall time on 8 cores, against the plan's 220 CPU-minutes, so it would take about two hours on a 2-core machine. The stage runs at 5 MS/s keep a 0.5 ns maximum step, because a longer one stopped two of them (see doc/failures.rst). signoff ran up to eight single-thread simulations at once, so the wall time of each run is close to its CPU time.
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| stage | 8 corner and rate points, 5 mismatch samples (9 to 10 a run at 20 MS/s, 12 to 13 at 5 MS/s) | 138 |
+| settling, with the skewed conversions at ss_hot and ss_cold | 4 | 38 |
+| startup | 4 | 28 |
+| loop | 8 | 10 |
+| noise | 8 | 9 |
+| comparator | 34 | 9 |
+| switches | 4 | 4 |
+| amplifier configuration: DRC, LVS, extraction, amplifier_loop, its fault | 8 runs of amplifier_loop | about 4 |
+| mobshift fault (switches at 4 corners) | 4 | 1 |
+| build and tests | | 2 |
 
 ## Benches
 
 | bench | what it runs | figures |
 |---|---|---|
-| stage | the whole stage, 56 conversions of held levels in a shuffled order (4 warm-up), next stage as a real bottom-plate sampler on phi2 and phi2e | stage.error_mv, stage.deviation_uv, stage.supply_mw, stage.held_live_uv, stage.sum_cm_mv, stage.strobe_lag_ps |
-| settling | the whole stage with three stretched amplify phases: +0.298 V after -0.298 V, the reverse, and a 10 MHz full-scale tone sampled at its zero crossing; thresholds moved ±50 mV by the bench so that 0.3 V residues occur | settling.error_uv |
+| stage | the whole stage after a 4-cycle reset: one warm-up conversion with a full-scale residue, then 16 measured levels, four a code at each segment's ends within 5 mV and at its thirds; next stage as a real bottom-plate sampler tracking through a bootstrap_switch on phi2 and sampling at phi2e falling | stage.error_mv, stage.deviation_uv, stage.supply_mw, stage.held_live_uv, stage.sum_cm_mv, stage.out_cm_mv, stage.strobe_lag_ps |
+| settling | the whole stage with bench-driven thresholds and three stretched amplify phases (+0.298 V after -0.298 V, the reverse, a 10 MHz full-scale tone at its zero crossing); at 1.08 V, 16 more conversions with the thresholds skewed by (-50, +50, -50) and (+50, -50, +50) mV | settling.error_uv, settling.skewed_deviation_uv |
+| switches | every switch of the stage in its phase, at its real gate drive and terminal voltages; Ron from a voltage step and the switch's own current, C from an ac drive of the charged node | switches.worst_ratio |
 | loop | the amplify phase in transient, floating nodes held through 1 Gohm, then Tian's method on the differential loop and on each common-mode loop with the other closed | loop.phase_margin_deg, loop.cm_phase_margin_deg, loop.op_error_mv |
 | noise | kT/C of the sampling network from the netlist's capacitors plus .noise of the amplify-phase loop, with each device's share | noise.input_uv |
-| comparator | three comparators on one ladder, inputs through 100 ohm, the bootstrap switches and Cs, strobe from the DAC switch cell, a nine-step bisection around +Vref/2 steered by the bench from the last decision | comparator.offset_mv |
-| startup | supply ramp from 0 V with the clock running and a fixed input | startup.conversions |
+| comparator | three comparators on one ladder, inputs through 100 ohm, the bootstrap switches and Cs, a nine-step bisection around +Vref/2 steered by the bench from the last decision | comparator.offset_mv |
+| startup | supply ramp from 0 V with the clock running and a fixed input, 12 conversions | startup.conversions |
+| amplifier_loop | the extracted amplifier alone, closed by kit capacitors equal to Cs, Cf and the next-stage load (signoff/amplifier.toml) | amplifier_loop.phase_margin_deg |
+
+The amplifier's inner nets that these benches read or hold (tail, fa, fb, o1a, o1b, cmc, cmp, cmq, ncm, ap, an, bp, bn, pb, nb) are labelled on metal, and no bench reads a device parameter, so every bench runs on the extracted amplifier.
+
+Two planted faults check that the sign-off catches a designer's slip: the DAC's output-reset gates left at the width that suffices at typical (caught by switch_time_constants) and the outp Miller capacitor wired to outn in the layout (caught by LVS). The patches are in tests/faults/.
+
+`make crossings` runs each block's shortest bench once at the corners between the signed-off ones, outside CI. doc/crossings.rst records its figures.
 
 ## Ports
 
@@ -63,7 +97,7 @@ Rows that are not met yet, and the parts of the specification that are not built
 | vrefp, vrefn, vcm | input | 0.8, 0.4 and 0.6 V |
 | ibias | input | 20 µA into the pin |
 | clk | input | master clock at eight times the sample rate |
-| rst_n | input | active-low reset, at least 16 master cycles |
+| rst_n | input | active-low reset of at least 4 master cycles, which holds the sampling phase |
 | fast | input | 1 for 20 MS/s bias, 0 for 5 MS/s |
 | voutp, voutn | output | residue, for a next stage of 1 pF per side |
 | code0, code1 | output | q, valid from 3T to the next 3T |
@@ -71,17 +105,17 @@ Rows that are not met yet, and the parts of the specification that are not built
 
 ## Using it
 
-You need the tools of this machine: ngspice 45, xschem, Yosys with read_slang, and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk). You also need `signoff`, the project's sign-off tool. It judges every figure against signoff/mobshift.limits.toml, the locked copy of the specification's limits, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the tools of this machine: ngspice 45, xschem, Yosys with read_slang, KLayout with the kit's PCells, Magic and netgen, and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk). You also need `signoff`, the project's sign-off tool. It judges every figure against the locked copies signoff/mobshift.limits.toml and signoff/amplifier.limits.toml, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the stage at the typical corner and print its figures:
 
     make setup stage
 
-Build everything, run the tests and the whole sign-off, and print the open items:
+Build everything, run the tests and the whole sign-off of both configurations, and print the open items:
 
     make setup check
 
-`make` alone netlists the xschem cells into build/xschem and synthesises clockgen into build/clockgen/clockgen.spice, a subcircuit of sg13g2 standard cells.
+`make` alone netlists the xschem cells into build/xschem, synthesises clockgen into build/clockgen/clockgen.spice (kit standard cells with an estimated wire load on every net) and draws the amplifier into build/layout/amplifier.gds. `make crossings` runs the crossings, and `make layout-png` redraws doc/amplifier_layout.png. Neither is part of CI.
 
 ## Layout of the repository
 
@@ -90,8 +124,10 @@ Build everything, run the tests and the whole sign-off, and print the open items
 | xschem/ | leaf cells (.sch and .sym) and the project's xschemrc |
 | spice/ | mobshift.spice, the hand-written top |
 | rtl/ | clockgen.sv |
+| layout/ | the amplifier's layout script and its picture script |
 | scripts/ | clockgen synthesis, the Verilog-to-SPICE mapper, set-up |
 | benches/ | ngspice decks, their input generators and post scripts |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code and the generators |
-| doc/ | design review and failure notes |
+| crossings/ | the crossings configuration, its decks and scripts |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement code and the generators, and the planted faults |
+| doc/ | design review, failure notes, crossings, the layout picture |
