@@ -100,7 +100,7 @@ Slow common-mode mode
    The loop bench's operating point differed from the end of its amplify-phase transient by 6.4 mV at tt and 8.4 mV at ss_hot at 20 MS/s, and the output common mode at the back end's sampling instant reached 40.8 mV at ss_hot and 5 MS/s (stage bench, extracted). The SC-CMFB switches of phi1e tied about 2 pF to cmp, the diode node of the first-stage common-mode loop, which rang and ended phi1e away from its amplify value, and their turn-off charge kicked cmp by 53 mV. The phi1e bias of the SC-CMFB now comes from a node of its own, cmq, a one-eighth copy of the second stage outside the first-stage loop, held by a 0.25 pF MIM unit. Its diode width sets the output common mode, and the spread between corners stays about 37 mV, because the diode's source-drain voltage equals its gate voltage while the load's is VDD - VCM.
 
 VCMI replica too weak
-   VCMI relaxed with about 100 ns at ss_cold after the top plates first connected, because the replica's output impedance was 12 to 16 kohm against 7 to 10 pF. The replica now runs at 12 times the current at the same current densities, with 1 pF of local decoupling, and its sink is mirrored from nb, whose feed and diode were made four times stronger so that nb settles within the 4-cycle reset. VCMI is then settled by the first measured conversion, and the summing-node common mode at the end of phi2 is within 10 mV of VCMI at ss_cold and ss_hot (stage bench, schematic). The supply power at tt rose to 3.39 mW at 20 MS/s.
+   VCMI relaxed with about 100 ns at ss_cold after the top plates first connected, because the replica's output impedance was 12 to 16 kohm against 7 to 10 pF. The replica now runs at 12 times the current at the same current densities, with 1 pF of local decoupling, and its sink is mirrored from nb, whose feed and diode were made four times stronger so that nb settles within the 4-cycle reset. VCMI is then settled by the first measured conversion, and the summing-node common mode at the end of phi2 is within 10 mV of VCMI at ss_cold and ss_hot (stage bench, schematic). The supply power at tt rose to 3.41 mW at 20 MS/s (whole sign-off of acbfa04).
 
 Switch time constant of the cmc tie
    With the new bias node the gate that ties cmc to cmq in phi1e read 0.106 of its phase time at ss_cold (switches bench). A 20 um NMOS half brought it down but its turn-off charge moved the output common mode at ff_cold and 5 MS/s to +20.5 mV, so the gate is 18/36 um. A whole sign-off then read 0.1016 at ss_cold on the output short (outp to outn, 3.5T), which is now 72/72 um instead of 60/60 um, and the next one read 0.0961 on the cmc gate.
