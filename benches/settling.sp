@@ -5,7 +5,6 @@
 .param tm={1/(8*msps*1e6)}
 .include $ROOT/benches/settling_input.inc
 .csparam tstop={tstop}
-.option klu
 
 * supply, references and bias
 vsupply vdd 0 pwl(0 0 2n {vdd})
@@ -47,7 +46,7 @@ xnext vdd 0 voutp voutn phi2 phi2e topp topn backend_sampler
 .control
 set num_threads=1
 save v(clk) v(voutp) v(voutn) v(vinp) v(vinn) v(code0) v(code1) v(phi2e) v(topp) v(topn) v(xnext.botp) v(xnext.botn)
-tran 1n $&tstop 0 1n uic
+tran 0.5n $&tstop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata settling.dat v(clk) v(voutp) v(voutn) v(vinp) v(vinn) v(code0) v(code1) v(phi2e) v(topp) v(topn) v(xnext.botp) v(xnext.botn)

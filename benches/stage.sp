@@ -7,7 +7,7 @@
 .csparam tm={tm}
 .csparam tstop={tstop}
 .csparam vdd={vdd}
-.option method=gear klu
+.option method=gear
 
 * supply, references and bias
 vsupply vdd 0 pwl(0 0 2n {vdd})
@@ -32,7 +32,7 @@ xnext vdd 0 voutp voutn phi2 phi2e topp topn backend_sampler
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e) i(vsupply) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vcmi) v(xdut.xcore.xdac.top_gate) v(xdut.strobe) v(xdut.xcore.xamp.tail)
-tran 1n $&tstop 0 1n uic
+tran 0.5n $&tstop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata stage.dat v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e) i(vsupply) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.vcmi) v(xdut.xcore.xdac.top_gate) v(xdut.strobe) v(xdut.xcore.xamp.tail)

@@ -7,7 +7,6 @@
 .param tstop={(16.5+8*conversions+2)*tm}
 .param level=0.13
 .csparam tstop={tstop}
-.option klu
 
 * supply ramp from 0 V over the reset time
 vsupply vdd 0 pwl(0 0 {16*tm} {vdd})
@@ -34,7 +33,7 @@ xnext vdd 0 voutp voutn phi2 phi2e topp topn backend_sampler
 .control
 set num_threads=1
 save v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e) i(vsupply)
-tran 1n $&tstop 0 1n uic
+tran 0.5n $&tstop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e) i(vsupply)

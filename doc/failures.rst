@@ -40,10 +40,7 @@ Timestep too small at 5 MS/s
    With the extracted amplifier the stage bench at tt and 5 MS/s stopped at 2.16 us with "timestep too small" on node clk. The synthesised clockgen netlist had no capacitance on any of its nets. Every clockgen net now carries an estimated wire load of 1 fF plus 0.5 fF for each pin, and the run finishes (deviation 6.9 uV, stage bench at tt).
 
 Stage step at 5 MS/s
-   Raising the stage bench's maximum step from 0.5 ns to a twelfth of the master period (2.1 ns at 5 MS/s) moved the nominal figures at tt by under 0.5 uV and cut the run by a third, but with the amplifier's own SC-CMFB replica the whole sign-off then stopped at 5 MS/s with "timestep too small" on vrefp at tt and on vcm at ss_cold. A relative tolerance of 2e-3 or a trtol of 14 saved 18% of a run but moved held_residue by 13 uV, so neither is used.
-
-CPU time over the plan
-   The whole of .ci/run took 234.5 to 245.5 CPU-minutes on 8 cores against the plan's 220, because every stage run simulates the extracted amplifier's 615 transistors. Drawing the amplifier with fewer, wider fingers (467 transistors) moved the output common mode at ss_cold from -22.3 to -26.7 mV and the summing-node common mode to -10.1 mV, because the second-stage cascodes no longer matched their 2 um replicas, so the layout keeps its fingers. The stage, settling and start-up benches now use the KLU solver, which ran a stage at tt 5% faster with the same figures, and a 1 ns maximum step at both rates. With the 1 ns step the 5 MS/s stage runs took about 500 CPU-seconds instead of 750 to 800, and the stage bench's figures at 5 MS/s at all four corners and at 20 MS/s at tt and ss_cold, and the settling bench's at ss_cold, moved by less than 0.2 uV. Start-up at tt still took 2 conversions.
+   Raising the stage bench's maximum step from 0.5 ns to a twelfth of the master period (2.1 ns at 5 MS/s) moved the nominal figures at tt by under 0.5 uV and cut the run by a third, but with the amplifier's own SC-CMFB replica the whole sign-off then stopped at 5 MS/s with "timestep too small" on vrefp at tt and on vcm at ss_cold. The bench keeps the 0.5 ns step. A relative tolerance of 2e-3 or a trtol of 14 saved 18% of a run but moved held_residue by 13 uV, so neither is used.
 
 Singular start of the extracted amplifier
    The switches bench stopped at ff_cold because ngspice reported a singular matrix on an inner joint of the replica's resistor, although gmin stepping then solved the operating point. The command benches now count a singular-matrix warning as a failure only when neither gmin nor source stepping completes.
