@@ -42,6 +42,9 @@ Timestep too small at 5 MS/s
 Stage step at 5 MS/s
    Raising the stage bench's maximum step from 0.5 ns to a twelfth of the master period (2.1 ns at 5 MS/s) moved the nominal figures at tt by under 0.5 uV and cut the run by a third, but with the amplifier's own SC-CMFB replica the whole sign-off then stopped at 5 MS/s with "timestep too small" on vrefp at tt and on vcm at ss_cold. The bench keeps the 0.5 ns step. A relative tolerance of 2e-3 or a trtol of 14 saved 18% of a run but moved held_residue by 13 uV, so neither is used.
 
+CPU time over the plan
+   The whole of .ci/run took 234.5 to 245.5 CPU-minutes on 8 cores against the plan's 220, because every stage run simulates the extracted amplifier's 615 transistors. Drawing the amplifier with fewer, wider fingers (467 transistors) moved the output common mode at ss_cold from -22.3 to -26.7 mV and the summing-node common mode to -10.1 mV (stage bench, 20 MS/s), because the second-stage cascodes no longer matched their 2 um replicas, so the layout keeps its fingers. The KLU solver with a 1 ns maximum step ran single stage runs 5 to 35% faster with figures within 0.2 uV, but in a clean-clone run of the whole of .ci/run the stage at ff_cold and 20 MS/s stopped at 91 ns with "timestep too small" on vcm, mismatch sample 4 stopped on clk, and the run still took 245.2 CPU-minutes. Both were undone. The CPU time stays in signoff/pending.
+
 Singular start of the extracted amplifier
    The switches bench stopped at ff_cold because ngspice reported a singular matrix on an inner joint of the replica's resistor, although gmin stepping then solved the operating point. The command benches now count a singular-matrix warning as a failure only when neither gmin nor source stepping completes.
 
