@@ -10,7 +10,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 export PDK_ROOT
 
-.PHONY: all setup netlists clockgen layout layout-png levels test check stage signoff crossings clean
+.PHONY: all setup netlists clockgen layout layout-png levels test check stage signoff crossings modes datasheet clean
 
 all: netlists clockgen layout
 
@@ -48,6 +48,7 @@ layout-png: build/layout/amplifier.gds
 # regenerate the committed bench inputs
 levels:
 	$(PYTHON) benches/make_levels.py benches/stage_input.inc
+	$(PYTHON) crossings/make_modes.py crossings/modes_input.inc
 
 setup:
 	bash scripts/setup.sh
@@ -83,6 +84,15 @@ crossings: all
 	signoff sim $(CROSSINGS) offset --corner ss_cold,ff_cold --samples 0 -j 2 --out build/crossings/offset_nominal || status=1; \
 	signoff sim $(CROSSINGS) offset -j 2 --out build/crossings/offset || status=1; \
 	for run in stage blocks offset; do cat build/crossings/$$run/spec/table.md; done; exit $$status
+
+# the rate pin and clock switched from 5 to 20 MS/s and back, once and outside CI
+modes: all
+	signoff sim crossings/modes.toml modes -j 2 --out build/modes
+
+# results table and plots from a whole sign-off run: make datasheet RUN=build/signoff NAME="..."
+RUN ?= build/signoff
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run $(RUN) --name "$(NAME)"
 
 clean:
 	rm -rf build

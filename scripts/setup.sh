@@ -4,7 +4,7 @@ set -euo pipefail
 
 # install the Python packages the benches and tests import
 echo "setup: Python packages"
-python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+python3 -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
 # check the tools the build and the benches call
 echo "setup: tools"
