@@ -4,7 +4,7 @@
 .include $ROOT/benches/lib/sources.spice
 .include $ROOT/crossings/modes_input.inc
 .csparam tstop={tstop}
-.option method=gear klu
+.option method=gear
 
 * supply, references and bias
 vsupply vdd 0 pwl(0 0 2n {vdd})
@@ -27,7 +27,7 @@ xnext vdd 0 voutp voutn phi2 phi2e topp topn backend_sampler
 .control
 set num_threads=1
 save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e)
-tran 1n $&tstop 0 1n uic
+tran 0.5n $&tstop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata modes.dat v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(topp) v(topn) v(xnext.botp) v(xnext.botn) v(code0) v(code1) v(phi2e)
