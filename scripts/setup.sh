@@ -9,7 +9,7 @@ python3 -m pip install --quiet --disable-pip-version-check pytest numpy
 # check the tools the build and the benches call
 echo "setup: tools"
 missing=0
-for tool in ngspice xschem yosys signoff make; do
+for tool in ngspice xschem yosys iverilog vvp signoff make; do
   if ! command -v "$tool" >/dev/null 2>&1; then
     echo "setup: $tool is not installed" >&2
     missing=1

@@ -81,10 +81,11 @@ The same run took 245.5 CPU-minutes and 34.6 minutes of wall time on 8 cores, ag
 | comparator | three comparators on one ladder, inputs through 100 ohm, the bootstrap switches and Cs, a nine-step bisection around +Vref/2 steered by the bench from the last decision | comparator.offset_mv |
 | startup | supply ramp from 0 V with the clock running and a fixed input, 12 conversions | startup.conversions |
 | amplifier_loop | the extracted amplifier alone, closed by kit capacitors equal to Cs, Cf and the next-stage load (signoff/amplifier.toml) | amplifier_loop.phase_margin_deg |
+| logic | clockgen's RTL in Icarus: a self-checking testbench that compares every half period with a slot table of the phases and with the code of each comparator pattern, bubbles included, over 343 conversions with a reset asserted in four slots of the cycle, then a reset test with the clock and comparator inputs unknown | logic.failures, logic.unknown_outputs |
 
 The amplifier's inner nets that these benches read or hold (tail, fa, fb, o1a, o1b, cmc, cmp, cmq, ncm, ap, an, bp, bn, pb, nb) are labelled on metal, and no bench reads a device parameter, so every bench runs on the extracted amplifier.
 
-Two planted faults check that the sign-off catches a designer's slip: the DAC's output-reset gates left at the width that suffices at typical (caught by switch_time_constants) and the outp Miller capacitor wired to outn in the layout (caught by LVS). The patches are in tests/faults/.
+Three planted faults check that the sign-off catches a designer's slip: the DAC's output-reset gates left at the width that suffices at typical (caught by switch_time_constants), the outp Miller capacitor wired to outn in the layout (caught by LVS), and clockgen's falling-edge amplify register fed one slot early, so that phi2 rises as phi1 falls (caught by logic_bench). The patches are in tests/faults/.
 
 `make crossings` runs each block's shortest bench once at the corners between the signed-off ones, outside CI. doc/crossings.rst records its figures.
 
@@ -105,7 +106,7 @@ Two planted faults check that the sign-off catches a designer's slip: the DAC's 
 
 ## Using it
 
-You need the tools of this machine: ngspice 45, xschem, Yosys with read_slang, KLayout with the kit's PCells, Magic and netgen, and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk). You also need `signoff`, the project's sign-off tool. It judges every figure against the locked copies signoff/mobshift.limits.toml and signoff/amplifier.limits.toml, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the tools of this machine: ngspice 45, xschem, Yosys with read_slang, Icarus Verilog 13, KLayout with the kit's PCells, Magic and netgen, and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk). You also need `signoff`, the project's sign-off tool. It judges every figure against the locked copies signoff/mobshift.limits.toml and signoff/amplifier.limits.toml, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the stage at the typical corner and print its figures:
 
