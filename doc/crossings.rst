@@ -376,3 +376,26 @@ Terminal voltages
    The bootstrap switches hold their devices 2.0 V gate to bulk and drain to bulk at ff_cold, against the kit's 1.6 V.
 
 The stage, settling and start-up benches are not run at the crossings, because each runs the whole stage through 12 or more conversions a corner, and they are not the blocks' shortest benches. The lower loop gain at fast_hot_low is therefore not yet measured as residue deviation.
+
+Mode change
+-----------
+
+``make modes`` runs the whole stage once at tt and once at ss_cold (crossings/modes.toml) through 6 conversions at 5 MS/s, 8 at 20 MS/s and 6 at 5 MS/s again. The rate pin and the master clock change together at the start of a conversion, and the input steps through five levels that cover every code. crossings/modes_post.py reads each conversion with the master period of its own clock and counts the conversions after each change until the reconstruction error stays within 1.56 mV. The run took about 15 minutes of wall time, two simulations at a time, on the circuits of commit c546945 with the amplifier extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5 to 20 MS/s
+     - 20 to 5 MS/s
+     - Largest error after the first conversion
+   * - tt
+     - 0 conversions
+     - 0 conversions
+     - 0.476 mV
+   * - ss_cold
+     - 0 conversions
+     - 0 conversions
+     - 0.432 mV
+
+Every conversion after each change stays within 1.56 mV, the first one included. The first conversion after reset at ss_cold is 135.8 mV off, as the start-up row allows, and is not counted.
