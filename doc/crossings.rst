@@ -380,7 +380,7 @@ The stage, settling and start-up benches are not run at the crossings, because e
 Mode change
 -----------
 
-``make modes`` runs the whole stage once at tt and once at ss_cold (crossings/modes.toml) through 6 conversions at 5 MS/s, 8 at 20 MS/s and 6 at 5 MS/s again. The rate pin and the master clock change together at the start of a conversion, and the input steps through five levels that cover every code. crossings/modes_post.py reads each conversion with the master period of its own clock and counts the conversions after each change until the reconstruction error stays within 1.56 mV. The run took about 15 minutes of wall time, two simulations at a time, on the circuits of commit c546945 with the amplifier extracted.
+``make modes`` runs the whole stage once at tt and once at ss_cold (crossings/modes.toml) through 6 conversions at 5 MS/s, 8 at 20 MS/s and 6 at 5 MS/s again. The rate pin and the master clock change together at the start of a conversion, and the input steps through five levels that cover every code. crossings/modes_post.py reads each conversion with the master period of its own clock and counts the conversions after each change until the reconstruction error stays within 1.56 mV. The run took about 15 minutes of wall time, two simulations at a time, at commit 8763c4f with the amplifier extracted.
 
 .. list-table::
    :header-rows: 1
