@@ -21,6 +21,10 @@ def spice_name(net):
     return name
 
 
+def bare_name(net):
+    return net.strip().lstrip("\\").strip()
+
+
 def read_cell_pins(spice_text):
     pins = {}
     for line in spice_text.splitlines():
@@ -32,9 +36,51 @@ def read_cell_pins(spice_text):
     return pins
 
 
+def empty_cells(spice_text):
+    """Cells whose subcircuit holds no device, such as fill and tap cells."""
+    empty = set()
+    cell = None
+    for line in spice_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) >= 2:
+            cell = fields[1]
+            empty.add(cell)
+        elif keyword == ".ends":
+            cell = None
+        elif cell and not keyword.startswith((".", "+")):
+            empty.discard(cell)
+    return empty
+
+
 def strip_comments(text):
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
     return re.sub(r"//[^\n]*", "", text)
+
+
+def bus_range(declaration):
+    match = re.match(r"\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*(.*)", declaration, flags=re.S)
+    if not match:
+        return None, declaration
+    first, last = int(match.group(1)), int(match.group(2))
+    return range(min(first, last), max(first, last) + 1), match.group(3)
+
+
+def check_unique_names(instances, aliases):
+    # Two Verilog nets must never share a SPICE name (slot[1] and slot1, or a and A),
+    # because ngspice ignores case.
+    raw_names = set()
+    for _, _, connections in instances:
+        raw_names.update(connections.values())
+    for pair in aliases:
+        raw_names.update(pair)
+    seen = {}
+    for raw in sorted(raw_names):
+        name = spice_name(raw).lower()
+        if seen.setdefault(name, raw) != raw:
+            raise NetlistError(f"nets {seen[name]!r} and {raw!r} both become {name}")
 
 
 def parse_module(verilog_text):
@@ -43,22 +89,29 @@ def parse_module(verilog_text):
     if len(modules) != 1:
         raise NetlistError(f"expected one module, found {len(modules)}")
     name, port_text, body = modules[0]
-    ports = [spice_name(p) for p in port_text.split(",") if p.strip()]
+    port_names = [p.strip() for p in port_text.split(",") if p.strip()]
 
     statements = [s.strip() for s in body.split(";") if s.strip()]
+    buses = {}
     aliases = []
     instances = []
     for statement in statements:
         words = statement.split()
         if words[0] in ("input", "output", "inout", "wire"):
-            if "[" in statement.split("\\")[0] and "\\" not in statement:
-                raise NetlistError(f"bus declaration not split: {statement}")
+            bits, names = bus_range(statement[len(words[0]):].strip())
+            if bits is not None:
+                for net in names.split(","):
+                    if not re.fullmatch(r"\s*[A-Za-z_][\w$]*\s*", net):
+                        raise NetlistError(f"bus declaration not understood: {statement}")
+                    buses[net.strip()] = bits
+            elif "[" in statement.split("\\")[0]:
+                raise NetlistError(f"bus declaration not understood: {statement}")
             continue
         if words[0] == "assign":
             match = re.fullmatch(r"assign\s+(\\?\S+\s*)=\s*(\\?\S+\s*)", statement)
             if not match:
                 raise NetlistError(f"assignment not understood: {statement}")
-            aliases.append((spice_name(match.group(1)), spice_name(match.group(2))))
+            aliases.append((bare_name(match.group(1)), bare_name(match.group(2))))
             continue
         match = re.fullmatch(r"(\w+)\s+(\\?\S+)\s*\((.*)\)", statement, flags=re.S)
         if not match:
@@ -68,8 +121,22 @@ def parse_module(verilog_text):
         for pin, net in re.findall(r"\.(\w+)\s*\(\s*(\\?[^()]*?)\s*\)", connections):
             if not net:
                 raise NetlistError(f"{instance}: pin {pin} left open")
-            pins[pin] = spice_name(net)
+            pins[pin] = bare_name(net)
         instances.append((cell, spice_name(instance), pins))
+
+    check_unique_names(instances, aliases)
+    aliases = [(spice_name(left), spice_name(right)) for left, right in aliases]
+    instances = [(cell, instance, {pin: spice_name(net) for pin, net in pins.items()})
+                 for cell, instance, pins in instances]
+
+    # a bus port becomes one pin a bit, lowest bit first
+    ports = []
+    for port in port_names:
+        bare = port.lstrip("\\").strip()
+        if bare in buses:
+            ports += [spice_name(f"{bare}[{bit}]") for bit in buses[bare]]
+        else:
+            ports.append(spice_name(port))
     return name, ports, aliases, instances
 
 
@@ -107,16 +174,32 @@ def wire_loads(pin_counts):
     return lines
 
 
-def to_spice(verilog_text, library_text, supply=("VDD", "VSS"), title=None):
+def order_ports(ports, port_order):
+    if port_order is None:
+        return ports
+    if sorted(port_order) != sorted(ports):
+        raise NetlistError(f"port order {' '.join(port_order)} does not match the module's ports {' '.join(ports)}")
+    return list(port_order)
+
+
+def to_spice(verilog_text, library_text, supply=("VDD", "VSS"), title=None, port_order=None):
     name, ports, aliases, instances = parse_module(verilog_text)
+    ports = order_ports(ports, port_order)
     cell_pins = read_cell_pins(library_text)
+    empty = empty_cells(library_text)
     find = resolve(aliases, set(ports))
 
     lines = [f"* {title or name}", f".subckt {name} vdd vss {' '.join(ports)}"]
     pin_counts = {}
+    written = 0
     for cell, instance, pins in instances:
         if cell not in cell_pins:
             raise NetlistError(f"{instance}: cell {cell} is not in the library")
+        extra = set(pins) - set(cell_pins[cell])
+        if extra:
+            raise NetlistError(f"{instance}: {cell} has no pin {sorted(extra)}")
+        if cell in empty:
+            continue
         nodes = []
         for pin in cell_pins[cell]:
             if pin == supply[0]:
@@ -128,13 +211,11 @@ def to_spice(verilog_text, library_text, supply=("VDD", "VSS"), title=None):
                 pin_counts[nodes[-1]] = pin_counts.get(nodes[-1], 0) + 1
             else:
                 raise NetlistError(f"{instance}: pin {pin} of {cell} is not connected")
-        extra = set(pins) - set(cell_pins[cell])
-        if extra:
-            raise NetlistError(f"{instance}: {cell} has no pin {sorted(extra)}")
         lines.append(f"x{instance.strip('_')} {' '.join(nodes)} {cell}")
+        written += 1
     lines += wire_loads(pin_counts)
     lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n", len(instances)
+    return "\n".join(lines) + "\n", written
 
 
 def main(argv=None):
@@ -143,6 +224,7 @@ def main(argv=None):
     parser.add_argument("library")
     parser.add_argument("output")
     parser.add_argument("--include", help="library path written as an .include line")
+    parser.add_argument("--ports", help="subcircuit pin order, bus bits as cmp0 cmp1")
     args = parser.parse_args(argv)
 
     with open(args.verilog) as handle:
@@ -150,7 +232,8 @@ def main(argv=None):
     with open(args.library) as handle:
         library_text = handle.read()
     try:
-        body, count = to_spice(verilog_text, library_text)
+        port_order = args.ports.split() if args.ports else None
+        body, count = to_spice(verilog_text, library_text, port_order=port_order)
     except NetlistError as error:
         print(f"verilog_to_spice: {error}", file=sys.stderr)
         return 1

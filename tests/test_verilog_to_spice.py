@@ -10,8 +10,20 @@ import verilog_to_spice as v2s  # noqa: E402
 
 LIBRARY = """
 .subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n
 .ends
 .subckt sg13g2_nand2_1 Y A B VDD VSS
+XN0 Y A mid VSS sg13_lv_nmos w=740n l=130n
+XN1 mid B VSS VSS sg13_lv_nmos w=740n l=130n
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n
+XP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=130n
+.ends
+* Cell name: sg13g2_fill_2
+.subckt sg13g2_fill_2 VDD VSS
+.ends
+.subckt sg13g2_decap_4 VDD VSS
+XN0 VSS VDD VSS VSS sg13_lv_nmos w=420n l=1u
 .ends
 """
 
@@ -62,3 +74,75 @@ def test_open_pin_fails():
 def test_garbled_statement_fails():
     with pytest.raises(v2s.NetlistError):
         v2s.to_spice(VERILOG.replace("assign y = inner;", "assign y inner;"), LIBRARY)
+
+
+ROUTED = """
+module top (a,
+    b,
+    y);
+ input a;
+ input [1:0] b;
+ output y;
+
+ wire n1;
+ wire \\count[0] ;
+
+ sg13g2_nand2_1 _1_ (.A(a),
+    .B(b[1]),
+    .Y(n1));
+ sg13g2_nand2_1 _2_ (.A(n1),
+    .B(b[0]),
+    .Y(\\count[0] ));
+ sg13g2_inv_1 _3_ (.A(\\count[0] ),
+    .Y(y));
+ sg13g2_fill_2 FILLER_0_1 ();
+ sg13g2_decap_4 FILLER_0_2 ();
+endmodule
+"""
+
+
+def test_bus_port_becomes_one_pin_a_bit():
+    print("b[1:0] is written as b0 b1, lowest bit first")
+    text, count = v2s.to_spice(ROUTED, LIBRARY)
+    lines = text.splitlines()
+    assert lines[1] == ".subckt top vdd vss a b0 b1 y"
+    assert "x1 n1 a b1 vdd vss sg13g2_nand2_1" in lines
+    assert "x2 count0 n1 b0 vdd vss sg13g2_nand2_1" in lines
+
+
+def test_cells_without_devices_are_left_out():
+    print("the fill cell goes, the decap cell stays")
+    text, count = v2s.to_spice(ROUTED, LIBRARY)
+    assert count == 4
+    assert "xFILLER_0_1" not in text
+    assert "xFILLER_0_2 vdd vss sg13g2_decap_4" in text.splitlines()
+    assert "sg13g2_fill_2" not in text
+
+
+def test_empty_cells_read_from_the_library():
+    assert v2s.empty_cells(LIBRARY) == {"sg13g2_fill_2"}
+
+
+def test_port_order_is_applied():
+    text, _ = v2s.to_spice(ROUTED, LIBRARY, port_order=["y", "b1", "b0", "a"])
+    assert text.splitlines()[1] == ".subckt top vdd vss y b1 b0 a"
+
+
+def test_port_order_must_name_every_port():
+    with pytest.raises(v2s.NetlistError):
+        v2s.to_spice(ROUTED, LIBRARY, port_order=["a", "b0", "y"])
+    with pytest.raises(v2s.NetlistError):
+        v2s.to_spice(ROUTED, LIBRARY, port_order=["a", "b0", "b1", "b2", "y"])
+
+
+def test_colliding_net_names_fail():
+    print("count[0] and count0 would become one node")
+    clash = ROUTED.replace(".Y(y));", ".Y(count0));\n sg13g2_inv_1 _4_ (.A(count0), .Y(y));")
+    with pytest.raises(v2s.NetlistError):
+        v2s.to_spice(clash, LIBRARY)
+
+
+def test_nets_differing_in_case_fail():
+    clash = ROUTED.replace(".Y(n1));", ".Y(N1));\n sg13g2_inv_1 _4_ (.A(N1), .Y(n1));", 1)
+    with pytest.raises(v2s.NetlistError):
+        v2s.to_spice(clash, LIBRARY)
