@@ -21,6 +21,14 @@ def spice_name(net):
     return name
 
 
+def instance_name(instance):
+    # \slot[0]$_DFF_PN1_ becomes slot_0___DFF_PN1
+    name = re.sub(r"[^\w]", "_", bare_name(instance)).strip("_")
+    if not name:
+        raise NetlistError(f"instance name not understood: {instance!r}")
+    return name
+
+
 def bare_name(net):
     return net.strip().lstrip("\\").strip()
 
@@ -53,6 +61,23 @@ def empty_cells(spice_text):
         elif cell and not keyword.startswith((".", "+")):
             empty.discard(cell)
     return empty
+
+
+def output_pins(liberty_text):
+    """Output pins of each cell in a Liberty file."""
+    outputs = {}
+    cell = None
+    pattern = (r'\bcell\s*\(\s*"?(\w+)"?\s*\)'
+               r'|\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{[^{}]*?\bdirection\s*:\s*"?(\w+)"?')
+    for match in re.finditer(pattern, liberty_text):
+        if match.group(1):
+            cell = match.group(1)
+            outputs.setdefault(cell, set())
+        elif cell and match.group(3) == "output":
+            outputs[cell].add(match.group(2))
+    if not outputs:
+        raise NetlistError("no cell found in the Liberty file")
+    return outputs
 
 
 def strip_comments(text):
@@ -122,7 +147,7 @@ def parse_module(verilog_text):
             if not net:
                 raise NetlistError(f"{instance}: pin {pin} left open")
             pins[pin] = bare_name(net)
-        instances.append((cell, spice_name(instance), pins))
+        instances.append((cell, instance_name(instance), pins))
 
     check_unique_names(instances, aliases)
     aliases = [(spice_name(left), spice_name(right)) for left, right in aliases]
@@ -161,17 +186,50 @@ def resolve(aliases, ports):
     return find
 
 
-# estimated wire load of a routed net: a base plus a share for each pin on it
+# estimated wire load of a net where no parasitics are given: a base plus a share for each pin on it
 WIRE_BASE_FF = 1.0
 WIRE_PER_PIN_FF = 0.5
 
 
-def wire_loads(pin_counts):
+def wire_loads(pin_counts, routed=None):
     lines = []
     for net in sorted(pin_counts):
-        load = WIRE_BASE_FF + WIRE_PER_PIN_FF * pin_counts[net]
-        lines.append(f"xwire_{net} {net} vss cparasitic C={load:g}f")
+        if routed is None:
+            load = WIRE_BASE_FF + WIRE_PER_PIN_FF * pin_counts[net]
+        elif net in routed:
+            load = routed[net]
+        else:
+            raise NetlistError(f"net {net} has no routed capacitance")
+        lines.append(f"xwire_{net} {net} vss cparasitic C={load:.4g}f")
     return lines
+
+
+SPEF_UNITS = {"PF": 1e3, "FF": 1.0}
+
+
+def read_spef_loads(spef_text):
+    """Total capacitance of each routed net in fF, coupling included, by SPICE name."""
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", spef_text, flags=re.M)
+    if not unit or unit.group(2).upper() not in SPEF_UNITS:
+        raise NetlistError("parasitics file has no capacitance unit")
+    scale = float(unit.group(1)) * SPEF_UNITS[unit.group(2).upper()]
+
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", spef_text.split("*PORTS")[0], flags=re.M))
+    loads = {}
+    for reference, total in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", spef_text, flags=re.M):
+        net = spice_name(names.get(reference, reference).replace("\\", ""))
+        try:
+            load = float(total) * scale
+        except ValueError:
+            raise NetlistError(f"capacitance of net {net} not understood: {total!r}") from None
+        if load <= 0:
+            raise NetlistError(f"net {net} has no routed capacitance")
+        if net in loads:
+            raise NetlistError(f"net {net} appears twice in the parasitics")
+        loads[net] = load
+    if not loads:
+        raise NetlistError("no net found in the parasitics file")
+    return loads
 
 
 def order_ports(ports, port_order):
@@ -182,7 +240,8 @@ def order_ports(ports, port_order):
     return list(port_order)
 
 
-def to_spice(verilog_text, library_text, supply=("VDD", "VSS"), title=None, port_order=None):
+def to_spice(verilog_text, library_text, supply=("VDD", "VSS"), title=None, port_order=None, outputs=None,
+             routed=None):
     name, ports, aliases, instances = parse_module(verilog_text)
     ports = order_ports(ports, port_order)
     cell_pins = read_cell_pins(library_text)
@@ -191,7 +250,11 @@ def to_spice(verilog_text, library_text, supply=("VDD", "VSS"), title=None, port
 
     lines = [f"* {title or name}", f".subckt {name} vdd vss {' '.join(ports)}"]
     pin_counts = {}
+    open_nodes = []
     written = 0
+    names = [instance.lower() for _, instance, _ in instances]
+    if len(set(names)) != len(names):
+        raise NetlistError("two instances share a SPICE name")
     for cell, instance, pins in instances:
         if cell not in cell_pins:
             raise NetlistError(f"{instance}: cell {cell} is not in the library")
@@ -209,11 +272,20 @@ def to_spice(verilog_text, library_text, supply=("VDD", "VSS"), title=None, port
             elif pin in pins:
                 nodes.append(find(pins[pin]))
                 pin_counts[nodes[-1]] = pin_counts.get(nodes[-1], 0) + 1
+            elif outputs is not None and pin in outputs.get(cell, ()):
+                # an open output, such as a clock tree's dummy load, gets a node of its own
+                nodes.append(f"open_{instance}_{pin}")
+                open_nodes.append(nodes[-1])
             else:
                 raise NetlistError(f"{instance}: pin {pin} of {cell} is not connected")
-        lines.append(f"x{instance.strip('_')} {' '.join(nodes)} {cell}")
+        lines.append(f"x{instance} {' '.join(nodes)} {cell}")
         written += 1
-    lines += wire_loads(pin_counts)
+    clashes = {node.lower() for node in open_nodes} & {net.lower() for net in pin_counts}
+    if clashes:
+        raise NetlistError(f"open-pin nodes clash with nets: {sorted(clashes)}")
+    if routed is not None:
+        routed = {find(net): load for net, load in routed.items()}
+    lines += wire_loads(pin_counts, routed)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n", written
 
@@ -225,6 +297,8 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--include", help="library path written as an .include line")
     parser.add_argument("--ports", help="subcircuit pin order, bus bits as cmp0 cmp1")
+    parser.add_argument("--liberty", help="Liberty file whose output pins may be left open")
+    parser.add_argument("--spef", help="routed parasitics, each net's total taking the place of the estimate")
     args = parser.parse_args(argv)
 
     with open(args.verilog) as handle:
@@ -233,7 +307,15 @@ def main(argv=None):
         library_text = handle.read()
     try:
         port_order = args.ports.split() if args.ports else None
-        body, count = to_spice(verilog_text, library_text, port_order=port_order)
+        outputs = None
+        if args.liberty:
+            with open(args.liberty) as handle:
+                outputs = output_pins(handle.read())
+        routed = None
+        if args.spef:
+            with open(args.spef) as handle:
+                routed = read_spef_loads(handle.read())
+        body, count = to_spice(verilog_text, library_text, port_order=port_order, outputs=outputs, routed=routed)
     except NetlistError as error:
         print(f"verilog_to_spice: {error}", file=sys.stderr)
         return 1

@@ -146,3 +146,163 @@ def test_nets_differing_in_case_fail():
     clash = ROUTED.replace(".Y(n1));", ".Y(N1));\n sg13g2_inv_1 _4_ (.A(N1), .Y(n1));", 1)
     with pytest.raises(v2s.NetlistError):
         v2s.to_spice(clash, LIBRARY)
+
+
+LIBERTY = """
+library (cells) {
+  cell (sg13g2_inv_1) {
+    area : 5.4432;
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.003;
+    }
+  }
+  cell ("sg13g2_nand2_1") {
+    pin ("Y") {
+      direction : output;
+    }
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+  }
+  cell (sg13g2_lgcp_1) {
+    pin (GCLK) {
+      clock_gate_out_pin : true;
+      direction : output;
+    }
+  }
+}
+"""
+
+
+def test_output_pins_from_liberty():
+    outputs = v2s.output_pins(LIBERTY)
+    assert outputs == {"sg13g2_inv_1": {"Y"}, "sg13g2_nand2_1": {"Y"}, "sg13g2_lgcp_1": {"GCLK"}}
+
+
+def test_liberty_without_cells_fails():
+    with pytest.raises(v2s.NetlistError):
+        v2s.output_pins("library (cells) { }")
+
+
+def test_open_output_gets_its_own_node():
+    print("a dummy load with its output open")
+    load = ROUTED.replace(" sg13g2_fill_2", " sg13g2_inv_1 clkload0 (.A(n1));\n sg13g2_fill_2")
+    text, _ = v2s.to_spice(load, LIBRARY, outputs=v2s.output_pins(LIBERTY))
+    lines = text.splitlines()
+    assert "xclkload0 open_clkload0_Y n1 vdd vss sg13g2_inv_1" in lines
+    assert "xwire_n1 n1 vss cparasitic C=2.5f" in lines
+    assert not any(line.startswith("xwire_open") for line in lines)
+
+
+def test_open_output_without_liberty_fails():
+    load = ROUTED.replace(" sg13g2_fill_2", " sg13g2_inv_1 clkload0 (.A(n1));\n sg13g2_fill_2")
+    with pytest.raises(v2s.NetlistError):
+        v2s.to_spice(load, LIBRARY)
+
+
+def test_open_input_fails_with_liberty():
+    load = ROUTED.replace(" sg13g2_fill_2", " sg13g2_inv_1 clkload0 (.Y(n1));\n sg13g2_fill_2")
+    with pytest.raises(v2s.NetlistError):
+        v2s.to_spice(load, LIBRARY, outputs=v2s.output_pins(LIBERTY))
+
+
+def test_register_names_are_flattened():
+    flop = ROUTED.replace("sg13g2_inv_1 _3_", "sg13g2_inv_1 \\\\slot[0]$_DFF_PN1_ ")
+    text, _ = v2s.to_spice(flop, LIBRARY)
+    assert "xslot_0___DFF_PN1 y count0 vdd vss sg13g2_inv_1" in text.splitlines()
+
+
+def test_clashing_instance_names_fail():
+    clash = ROUTED.replace("sg13g2_inv_1 _3_", "sg13g2_inv_1 _1")
+    with pytest.raises(v2s.NetlistError):
+        v2s.to_spice(clash, LIBRARY)
+
+
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "top"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 a
+*2 b[0]
+*3 b[1]
+*4 n1
+*5 count\\[0\\]
+*6 y
+
+*PORTS
+a I
+b[0] I
+b[1] I
+y O
+
+*D_NET *1 0.0012
+*CONN
+*P a I
+*CAP
+1 a 0.0012
+*END
+
+*D_NET *2 0.00075
+*END
+
+*D_NET *3 0.0021
+*END
+
+*D_NET *4 0.0034
+*END
+
+*D_NET *5 0.013196
+*END
+
+*D_NET *6 0.0009
+*END
+"""
+
+
+def test_routed_capacitance_read_in_femtofarads():
+    loads = v2s.read_spef_loads(SPEF)
+    assert loads == pytest.approx({"a": 1.2, "b0": 0.75, "b1": 2.1, "n1": 3.4, "count0": 13.196, "y": 0.9})
+
+
+def test_routed_capacitance_takes_the_place_of_the_estimate():
+    print("n1 has two pins, so the estimate would be 2 fF; the routed net has 3.4 fF")
+    text, _ = v2s.to_spice(ROUTED, LIBRARY, routed=v2s.read_spef_loads(SPEF))
+    lines = text.splitlines()
+    assert "xwire_n1 n1 vss cparasitic C=3.4f" in lines
+    assert "xwire_count0 count0 vss cparasitic C=13.2f" in lines
+    assert "xwire_b0 b0 vss cparasitic C=0.75f" in lines
+
+
+def test_femtofarad_unit():
+    loads = v2s.read_spef_loads(SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    assert loads["n1"] == pytest.approx(0.0034)
+
+
+def test_net_missing_from_parasitics_fails():
+    missing = SPEF.replace("*D_NET *4 0.0034\n*END\n", "")
+    with pytest.raises(v2s.NetlistError):
+        v2s.to_spice(ROUTED, LIBRARY, routed=v2s.read_spef_loads(missing))
+
+
+def test_garbled_parasitics_fail():
+    with pytest.raises(v2s.NetlistError):
+        v2s.read_spef_loads(SPEF.replace("*C_UNIT 1 PF\n", ""))
+    with pytest.raises(v2s.NetlistError):
+        v2s.read_spef_loads(SPEF.replace("*D_NET *4 0.0034", "*D_NET *4 0.00.34"))
+    with pytest.raises(v2s.NetlistError):
+        v2s.read_spef_loads(SPEF.replace("*D_NET *4 0.0034", "*D_NET *4 0"))
+    with pytest.raises(v2s.NetlistError):
+        v2s.read_spef_loads("")
