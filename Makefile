@@ -5,10 +5,13 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LEAVES := bootstrap_switch cap_array dac_switches amplifier comparator threshold_ladder
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/clockgen/base
+CLOCKGEN_PORTS := clk rst_n cmp0 cmp1 cmp2 phi1 phi1e phi2 phi2e dacp0 dacp1 dacp2 dacn0 dacn1 dacn2 code0 code1
 CONFIG := signoff/mobshift.toml
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-export PDK_ROOT
+export PDK_ROOT FLOW_HOME
 
 .PHONY: all setup netlists clockgen layout layout-png levels test check stage signoff crossings clean
 
@@ -25,14 +28,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 clockgen: build/clockgen/clockgen.spice
 
-build/clockgen/clockgen.v: rtl/clockgen.sv scripts/synth_clockgen.ys
+# route clockgen with the stock flow and time it at the slow and fast corners
+build/clockgen/clockgen.v: rtl/clockgen.sv flow/config.mk flow/clockgen.sdc benches/flow.py
+	$(PYTHON) benches/flow.py --run
 	@mkdir -p build/clockgen
-	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/clockgen/typ.lib
-	TMPDIR=/tmp yosys -q -s scripts/synth_clockgen.ys -l build/clockgen/synth.log
+	cp $(FLOW_RESULTS)/6_final.spef build/clockgen/clockgen.spef
+	cp $(FLOW_RESULTS)/6_final.v $@
 
+# kit cells with each net's routed capacitance
 build/clockgen/clockgen.spice: build/clockgen/clockgen.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
-	  --include $(STDCELL)/spice/sg13g2_stdcell.spice
+	  --include $(STDCELL)/spice/sg13g2_stdcell.spice --ports "$(CLOCKGEN_PORTS)" \
+	  --liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib --spef build/clockgen/clockgen.spef
 
 layout: build/layout/amplifier.gds
 

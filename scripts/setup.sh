@@ -9,7 +9,7 @@ python3 -m pip install --quiet --disable-pip-version-check pytest numpy
 # check the tools the build and the benches call
 echo "setup: tools"
 missing=0
-for tool in ngspice xschem yosys signoff make; do
+for tool in ngspice xschem yosys openroad sta signoff make; do
   if ! command -v "$tool" >/dev/null 2>&1; then
     echo "setup: $tool is not installed" >&2
     missing=1
@@ -17,6 +17,10 @@ for tool in ngspice xschem yosys signoff make; do
 done
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then
   echo "setup: the ihp-sg13g2 kit is not under ${PDK_ROOT:-/opt/pdk}" >&2
+  missing=1
+fi
+if [ ! -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ]; then
+  echo "setup: OpenROAD-flow-scripts is not under ${FLOW_HOME:-/opt/orfs/flow}" >&2
   missing=1
 fi
 exit "$missing"

@@ -105,7 +105,7 @@ Two planted faults check that the sign-off catches a designer's slip: the DAC's 
 
 ## Using it
 
-You need the tools of this machine: ngspice 45, xschem, Yosys with read_slang, KLayout with the kit's PCells, Magic and netgen, and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk). You also need `signoff`, the project's sign-off tool. It judges every figure against the locked copies signoff/mobshift.limits.toml and signoff/amplifier.limits.toml, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the tools of this machine: ngspice 45, xschem, Yosys with read_slang, OpenROAD with OpenSTA, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), KLayout with the kit's PCells, Magic and netgen, and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk). You also need `signoff`, the project's sign-off tool. It judges every figure against the locked copies signoff/mobshift.limits.toml and signoff/amplifier.limits.toml, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the stage at the typical corner and print its figures:
 
@@ -115,7 +115,7 @@ Build everything, run the tests and the whole sign-off of both configurations, a
 
     make setup check
 
-`make` alone netlists the xschem cells into build/xschem, synthesises clockgen into build/clockgen/clockgen.spice (kit standard cells with an estimated wire load on every net) and draws the amplifier into build/layout/amplifier.gds. `make crossings` runs the crossings, and `make layout-png` redraws doc/amplifier_layout.png. Neither is part of CI.
+`make` alone netlists the xschem cells into build/xschem, routes clockgen with the stock OpenROAD flow in build/flow and maps its final netlist into build/clockgen/clockgen.spice (kit standard cells with an estimated wire load on every net), and draws the amplifier into build/layout/amplifier.gds. `make crossings` runs the crossings, and `make layout-png` redraws doc/amplifier_layout.png. Neither is part of CI.
 
 ## Layout of the repository
 
@@ -125,7 +125,8 @@ Build everything, run the tests and the whole sign-off of both configurations, a
 | spice/ | mobshift.spice, the hand-written top |
 | rtl/ | clockgen.sv |
 | layout/ | the amplifier's layout script and its picture script |
-| scripts/ | clockgen synthesis, the Verilog-to-SPICE mapper, set-up |
+| flow/ | clockgen's flow configuration and timing constraints |
+| scripts/ | the Verilog-to-SPICE mapper, set-up |
 | benches/ | ngspice decks, their input generators and post scripts |
 | crossings/ | the crossings configuration, its decks and scripts |
 | signoff/ | the two configurations, the locked limits and the pending list |
