@@ -16,7 +16,7 @@ mobshift is the front-end sample-and-hold and first gain stage of a 10-bit pipel
 
 The stage computes `vout = 2 vin - (q - 1.5) Vref`, where q is the number of comparators that fired, and the back end reconstructs `D = (q - 1.5) Vref/2 + vout/2`.
 
-The amplifier is drawn (layout/amplifier.py, 202 x 393 um), and every stage bench simulates it as extracted by Magic from that layout, capacitance only. The other cells are simulated from their schematics with estimated wire loads.
+The amplifier is drawn (layout/amplifier.py, 202 x 393 um), and every stage bench simulates it as extracted by Magic from that layout, capacitance only. clockgen is simulated as routed by the OpenROAD flow, kit cells with each net's routed capacitance. The other cells are simulated from their schematics with estimated wire loads.
 
 ![amplifier layout](doc/amplifier_layout.png)
 
@@ -81,12 +81,19 @@ The same run took 245.5 CPU-minutes and 34.6 minutes of wall time on 8 cores, ag
 | comparator | three comparators on one ladder, inputs through 100 ohm, the bootstrap switches and Cs, a nine-step bisection around +Vref/2 steered by the bench from the last decision | comparator.offset_mv |
 | startup | supply ramp from 0 V with the clock running and a fixed input, 12 conversions | startup.conversions |
 | amplifier_loop | the extracted amplifier alone, closed by kit capacitors equal to Cs, Cf and the next-stage load (signoff/amplifier.toml) | amplifier_loop.phase_margin_deg |
+| flow | OpenSTA on clockgen as routed by `make`, with its extracted parasitics, the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5% derate; the detailed router's violations | flow.setup_slack_ns, flow.hold_slack_ns, flow.drc_violations |
 
 The amplifier's inner nets that these benches read or hold (tail, fa, fb, o1a, o1b, cmc, cmp, cmq, ncm, ap, an, bp, bn, pb, nb) are labelled on metal, and no bench reads a device parameter, so every bench runs on the extracted amplifier.
 
 Two planted faults check that the sign-off catches a designer's slip: the DAC's output-reset gates left at the width that suffices at typical (caught by switch_time_constants) and the outp Miller capacitor wired to outn in the layout (caught by LVS). The patches are in tests/faults/.
 
 `make crossings` runs each block's shortest bench once at the corners between the signed-off ones, outside CI. doc/crossings.rst records its figures.
+
+## clockgen
+
+clockgen goes through the stock OpenROAD flow for ihp-sg13g2 (flow/config.mk) on a 60 x 60 um core. The flow repairs timing at the slow and fast corners, buffers no port and places fill cells without decap, because every transistor of clockgen is simulated in every stage run. `python3 benches/flow.py --run` runs the flow in build/flow and then times the result, and `make clockgen` calls it and maps the final netlist to build/clockgen/clockgen.spice. Each net there carries its routed capacitance from the flow's SPEF file, coupling included and lumped to ground.
+
+flow/clockgen.sdc holds the constraints with their reasons. The phases and DAC lines must settle within 1.2 ns of the clock edge that launches them, cmp arrives 0.5 to 3 ns after the rising edge that starts the strobe, code gets a whole period and rst_n is not timed.
 
 ## Ports
 
@@ -115,7 +122,7 @@ Build everything, run the tests and the whole sign-off of both configurations, a
 
     make setup check
 
-`make` alone netlists the xschem cells into build/xschem, routes clockgen with the stock OpenROAD flow in build/flow and maps its final netlist into build/clockgen/clockgen.spice (kit standard cells with an estimated wire load on every net), and draws the amplifier into build/layout/amplifier.gds. `make crossings` runs the crossings, and `make layout-png` redraws doc/amplifier_layout.png. Neither is part of CI.
+`make` alone netlists the xschem cells into build/xschem, routes clockgen with the stock OpenROAD flow in build/flow and maps its final netlist into build/clockgen/clockgen.spice (kit standard cells with each net's routed capacitance), and draws the amplifier into build/layout/amplifier.gds. `make crossings` runs the crossings, and `make layout-png` redraws doc/amplifier_layout.png. Neither is part of CI.
 
 ## Layout of the repository
 
