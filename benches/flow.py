@@ -215,7 +215,7 @@ def main(argv=None):
     print(f"setup_slack_ns = {setup_slack:.4f}")
     print(f"hold_slack_ns = {hold_slack:.4f}")
     print(f"drc_violations = {violations}")
-    progress(f"flow: CPU time {cpu_seconds() - started:.0f} s")
+    progress(f"flow: CPU time {cpu_seconds() - started:.1f} s")
     return 0
 
 
