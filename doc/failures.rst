@@ -143,3 +143,18 @@ Trip point moved by the other comparators' kick
 
 Coarse trip point
    The 50-decision ramp moved the input 1 mV a decision, so it could only place the trip point within 1 mV, and it cost 80 CPU-seconds a run. The comparator bench now bisects in nine decisions, steered by a bench-only source from the last decision, to 0.125 mV, in about 19 CPU-seconds.
+
+clockgen
+--------
+
+Code over-constrained
+   With the phases' budget of 1.2 ns from the launching edge, code[0] had 0.044 ns of setup slack at the slow corner (flow bench). The back end reads code with the residue, four periods after capture, so code now gets a whole period, and the worst path is a DAC line with 0.144 ns.
+
+Delay cells on cmp
+   A minimum input delay of 0 on cmp made the flow insert five delay cells on the cmp paths for hold at the fast corner. cmp cannot move before phi1e has left clockgen, passed its buffer and turned the top plates off, so the minimum is now 0.5 ns and the delay cells are gone.
+
+Mapping the routed netlist
+   The Verilog-to-SPICE mapper stopped on the flow's netlist, which orders its bus ports differently, names registers with characters that SPICE rejects, holds a clock-tree load cell with an open output and places cells without devices. The Makefile now passes the pin order that spice/mobshift.spice expects, register names are flattened, outputs that the Liberty file marks unconnected get a node of their own, and cells without devices are left out.
+
+Slack report format
+   OpenSTA prints the worst slack as "worst slack max" and "worst slack min", and the flow bench's first parser expected "worst slack" and exited with an error. It now reads each slack by its kind.
