@@ -10,7 +10,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 export PDK_ROOT
 
-.PHONY: all setup netlists clockgen layout layout-png levels test check stage signoff crossings modes datasheet clean
+.PHONY: all setup netlists clockgen layout layout-png schematic-png levels test check stage signoff crossings modes datasheet clean
 
 all: netlists clockgen layout
 
@@ -44,6 +44,22 @@ build/layout/amplifier.gds: layout/amplifier.py
 # picture of the drawn amplifier for the documents
 layout-png: build/layout/amplifier.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+
+# pictures of the amplifier and comparator schematics for the datasheet
+# The kit's xschemrc reads PDK, and xschem needs an X display to write PNG.
+define schematic_png
+	rm -f doc/$(1)_schematic.png
+	PDK=ihp-sg13g2 xvfb-run -a xschem -q --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print png $(CURDIR)/doc/$(1)_schematic.png $(2)' \
+	  $(CURDIR)/xschem/$(1).sch < /dev/null
+	@test -s doc/$(1)_schematic.png || { echo "xschem wrote no doc/$(1)_schematic.png"; exit 1; }
+endef
+
+schematic-png:
+	@mkdir -p "$(HOME)/.xschem"
+	$(call schematic_png,amplifier,4800 1400)
+	$(call schematic_png,comparator,4000 1250)
 
 # regenerate the committed bench inputs
 levels:

@@ -150,6 +150,19 @@ Curves
 
    Spectrum of a near-Nyquist tone at 20 MS/s through the model of the stage and an ideal 9-bit back end.
 
+Schematics
+----------
+
+Both cells are drawn with the signal flowing from left to right, and every device carries the reason for its size beside it. ``make schematic-png`` redraws these pictures from xschem/amplifier.sch and xschem/comparator.sch.
+
+.. figure:: amplifier_schematic.png
+
+   The amplifier runs from its bias and the PMOS input pair through the folded cascode and the cascoded second stage to the Miller networks and the outputs, with the SC-CMFB, the two common-mode replicas, the VCMI replica and the phase buffers drawn below.
+
+.. figure:: comparator_schematic.png
+
+   The comparator's bias sits at the far left, followed by the input and reference pairs under the StrongARM latch, then the inverters and the NAND SR latch that hold the decision, with the estimated wire loads along the bottom.
+
 Amplifier layout
 ----------------
 

@@ -6,6 +6,13 @@ set -euo pipefail
 echo "setup: Python packages"
 python3 -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
+# install the headless X server that make schematic-png runs xschem under
+if ! command -v xvfb-run >/dev/null 2>&1; then
+  echo "setup: xvfb"
+  apt-get install -y xvfb >/dev/null || { apt-get update >/dev/null && apt-get install -y xvfb >/dev/null; } \
+    || echo "setup: xvfb could not be installed, so make schematic-png will not run" >&2
+fi
+
 # check the tools the build and the benches call
 echo "setup: tools"
 missing=0

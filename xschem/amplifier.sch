@@ -7,15 +7,15 @@ E {}
 C {iopin.sym} -60 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -60 680 0 1 {name=p2 lab=vss}
 C {iopin.sym} 60 520 2 0 {name=p3 lab=ibias}
-C {ipin.sym} 7660 1340 0 0 {name=p4 lab=fast}
-C {ipin.sym} 5660 1340 0 0 {name=p5 lab=phi1e}
-C {ipin.sym} 6660 1340 0 0 {name=p6 lab=phi2}
+C {ipin.sym} 7820 1340 0 0 {name=p4 lab=fast}
+C {ipin.sym} 5820 1340 0 0 {name=p5 lab=phi1e}
+C {ipin.sym} 6820 1340 0 0 {name=p6 lab=phi2}
 C {ipin.sym} 2160 260 0 0 {name=p7 lab=inp}
 C {ipin.sym} 2880 260 2 0 {name=p8 lab=inn}
 C {opin.sym} 7800 160 0 0 {name=p9 lab=outp}
 C {opin.sym} 7800 240 0 0 {name=p10 lab=outn}
 C {ipin.sym} 1140 1040 1 0 {name=p11 lab=vcm}
-C {opin.sym} 5350 1600 0 0 {name=p12 lab=vcmi}
+C {opin.sym} 5500 1600 0 0 {name=p12 lab=vcmi}
 N -60 0 5920 0 {lab=vdd}
 N -60 680 5920 680 {lab=vss}
 T {bias} 100 -120 0 0 0.45 0.45 {}
@@ -580,11 +580,11 @@ C {lab_wire.sym} 1780 1300 0 0 {name=l111 sig_type=std_logic lab=an}
 C {lab_wire.sym} 1780 1500 0 0 {name=l112 sig_type=std_logic lab=bn}
 C {lab_wire.sym} 260 1700 0 0 {name=l113 sig_type=std_logic lab=cmc}
 C {lab_wire.sym} 1260 1700 0 0 {name=l114 sig_type=std_logic lab=cmq}
-N 2580 1000 7800 1000 {lab=vdd}
+N 2580 1000 8000 1000 {lab=vdd}
 C {lab_pin.sym} 2580 1000 0 0 {name=l115 sig_type=std_logic lab=vdd}
-N 2580 1860 7800 1860 {lab=vss}
+N 2580 1860 8000 1860 {lab=vss}
 C {lab_pin.sym} 2580 1860 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {cmq replica} 2680 880 0 0 0.45 0.45 {}
+T {CMFB bias replica} 2680 880 0 0 0.45 0.45 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2880 1120 0 0 {name=MPE l=0.3u w=12.7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2900 1120 2900 1090 {lab=vdd}
 T {1/8 of MP7, width
@@ -679,9 +679,9 @@ T {tail headroom drop at
 480 uA} 5070 1098 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/rppd.sym} 5000 1300 0 0 {name=RR2 w=6e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0}
 T {same drop at 120 uA} 5070 1278 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5220 1300 0 1 {name=MPS l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5200 1300 0 0 {name=l130 sig_type=std_logic lab=vdd text_size_0=0.2}
-T {shorts RR2 when fast} 5290 1330 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5380 1300 0 1 {name=MPS l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5360 1300 0 0 {name=l130 sig_type=std_logic lab=vdd text_size_0=0.2}
+T {shorts RR2 when fast} 5450 1330 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4980 1480 0 0 {name=MPR l=0.15u w=192u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5000 1480 5000 1450 {lab=xr}
 T {pair density, low Zout
@@ -700,16 +700,16 @@ N 5000 1090 5000 1000 {lab=vdd}
 N 4800 1270 4800 1000 {lab=vdd}
 N 5000 1150 5000 1210 {lab=xr1}
 N 5000 1210 5000 1270 {lab=xr1}
-N 5000 1210 5200 1210 {lab=xr1}
-N 5200 1210 5200 1270 {lab=xr1}
+N 5000 1210 5360 1210 {lab=xr1}
+N 5360 1210 5360 1270 {lab=xr1}
 N 5000 1330 5000 1390 {lab=xr}
 N 5000 1390 5000 1450 {lab=xr}
-N 5200 1330 5200 1390 {lab=xr}
-N 5200 1390 5000 1390 {lab=xr}
+N 5360 1330 5360 1390 {lab=xr}
+N 5360 1390 5000 1390 {lab=xr}
 N 4800 1330 4800 1390 {lab=xr}
 N 4800 1390 5000 1390 {lab=xr}
-N 5240 1300 5270 1300 {lab=fastb}
-C {lab_pin.sym} 5270 1300 0 1 {name=l131 sig_type=std_logic lab=fastb}
+N 5400 1300 5430 1300 {lab=fastb}
+C {lab_pin.sym} 5430 1300 0 1 {name=l131 sig_type=std_logic lab=fastb}
 N 5000 1510 5000 1560 {lab=vcmi}
 N 5000 1560 5000 1600 {lab=vcmi}
 N 5000 1600 5000 1670 {lab=vcmi}
@@ -717,116 +717,116 @@ N 4960 1480 4960 1560 {lab=vcmi}
 N 4960 1560 5000 1560 {lab=vcmi}
 N 4800 1670 4800 1600 {lab=vcmi}
 N 4800 1600 5000 1600 {lab=vcmi}
-N 5000 1600 5350 1600 {lab=vcmi}
+N 5000 1600 5500 1600 {lab=vcmi}
 N 4800 1730 4800 1860 {lab=vss}
 N 5000 1730 5000 1860 {lab=vss}
 N 4960 1700 4930 1700 {lab=nb}
 C {lab_pin.sym} 4930 1700 0 0 {name=l133 sig_type=std_logic lab=nb}
-C {lab_wire.sym} 5100 1210 0 0 {name=l134 sig_type=std_logic lab=xr1}
-C {lab_wire.sym} 5100 1390 0 0 {name=l135 sig_type=std_logic lab=xr}
-T {phase buffers} 5600 880 0 0 0.45 0.45 {}
-N 5660 1340 5740 1340 {lab=phi1e}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5760 1240 0 0 {name=MPI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 5780 1240 5780 1210 {lab=vdd}
+C {lab_wire.sym} 5260 1210 0 0 {name=l134 sig_type=std_logic lab=xr1}
+C {lab_wire.sym} 5260 1390 0 0 {name=l135 sig_type=std_logic lab=xr}
+T {phase buffers} 5780 880 0 0 0.45 0.45 {}
+N 5820 1340 5900 1340 {lab=phi1e}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5920 1240 0 0 {name=MPI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5940 1240 5940 1210 {lab=vdd}
 T {phi1e input, one small
-gate} 5850 1218 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5760 1440 0 0 {name=MNI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 5780 1440 5780 1470 {lab=vss}
+gate} 6010 1218 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5920 1440 0 0 {name=MNI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5940 1440 5940 1470 {lab=vss}
 T {phi1e input, one small
-gate} 5850 1418 0 0 0.2 0.2 {layer=11}
-N 5740 1240 5740 1340 {lab=phi1e}
-N 5740 1340 5740 1440 {lab=phi1e}
-N 5780 1270 5780 1340 {lab=phi1ei}
-N 5780 1340 5780 1410 {lab=phi1ei}
-N 5780 1210 5780 1000 {lab=vdd}
-N 5780 1470 5780 1860 {lab=vss}
-N 5780 1340 6020 1340 {lab=phi1ei}
-C {lab_wire.sym} 5900 1340 0 0 {name=l137 sig_type=std_logic lab=phi1ei}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6040 1240 0 0 {name=MPI4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 6060 1240 6060 1210 {lab=vdd}
-T {drives 3 TG nmos, 48u} 6130 1218 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6040 1440 0 0 {name=MNI4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 6060 1440 6060 1470 {lab=vss}
-T {drives 3 TG nmos, 48u} 6130 1418 0 0 0.2 0.2 {layer=11}
-N 6020 1240 6020 1340 {lab=phi1ei}
-N 6020 1340 6020 1440 {lab=phi1ei}
-N 6060 1270 6060 1340 {lab=phi1ed}
-N 6060 1340 6060 1410 {lab=phi1ed}
-N 6060 1210 6060 1000 {lab=vdd}
-N 6060 1470 6060 1860 {lab=vss}
-N 6060 1340 6300 1340 {lab=phi1ed}
-C {lab_wire.sym} 6180 1340 0 0 {name=l138 sig_type=std_logic lab=phi1ed}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6320 1240 0 0 {name=MPI5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 6340 1240 6340 1210 {lab=vdd}
-T {drives 3 TG pmos, 96u} 6410 1218 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6320 1440 0 0 {name=MNI5 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 6340 1440 6340 1470 {lab=vss}
-T {drives 3 TG pmos, 96u} 6410 1418 0 0 0.2 0.2 {layer=11}
-N 6300 1240 6300 1340 {lab=phi1ed}
-N 6300 1340 6300 1440 {lab=phi1ed}
-N 6340 1270 6340 1340 {lab=phi1eb}
-N 6340 1340 6340 1410 {lab=phi1eb}
-N 6340 1210 6340 1000 {lab=vdd}
-N 6340 1470 6340 1860 {lab=vss}
-N 6340 1340 6460 1340 {lab=phi1eb}
-C {lab_pin.sym} 6460 1340 0 1 {name=l139 sig_type=std_logic lab=phi1eb}
-N 6660 1340 6740 1340 {lab=phi2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6760 1240 0 0 {name=MPI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 6780 1240 6780 1210 {lab=vdd}
+gate} 6010 1418 0 0 0.2 0.2 {layer=11}
+N 5900 1240 5900 1340 {lab=phi1e}
+N 5900 1340 5900 1440 {lab=phi1e}
+N 5940 1270 5940 1340 {lab=phi1ei}
+N 5940 1340 5940 1410 {lab=phi1ei}
+N 5940 1210 5940 1000 {lab=vdd}
+N 5940 1470 5940 1860 {lab=vss}
+N 5940 1340 6180 1340 {lab=phi1ei}
+C {lab_wire.sym} 6060 1340 0 0 {name=l137 sig_type=std_logic lab=phi1ei}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6200 1240 0 0 {name=MPI4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 6220 1240 6220 1210 {lab=vdd}
+T {drives 3 TG nmos, 48u} 6290 1218 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 1440 0 0 {name=MNI4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 6220 1440 6220 1470 {lab=vss}
+T {drives 3 TG nmos, 48u} 6290 1418 0 0 0.2 0.2 {layer=11}
+N 6180 1240 6180 1340 {lab=phi1ei}
+N 6180 1340 6180 1440 {lab=phi1ei}
+N 6220 1270 6220 1340 {lab=phi1ed}
+N 6220 1340 6220 1410 {lab=phi1ed}
+N 6220 1210 6220 1000 {lab=vdd}
+N 6220 1470 6220 1860 {lab=vss}
+N 6220 1340 6460 1340 {lab=phi1ed}
+C {lab_wire.sym} 6340 1340 0 0 {name=l138 sig_type=std_logic lab=phi1ed}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6480 1240 0 0 {name=MPI5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 6500 1240 6500 1210 {lab=vdd}
+T {drives 3 TG pmos, 96u} 6570 1218 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6480 1440 0 0 {name=MNI5 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 6500 1440 6500 1470 {lab=vss}
+T {drives 3 TG pmos, 96u} 6570 1418 0 0 0.2 0.2 {layer=11}
+N 6460 1240 6460 1340 {lab=phi1ed}
+N 6460 1340 6460 1440 {lab=phi1ed}
+N 6500 1270 6500 1340 {lab=phi1eb}
+N 6500 1340 6500 1410 {lab=phi1eb}
+N 6500 1210 6500 1000 {lab=vdd}
+N 6500 1470 6500 1860 {lab=vss}
+N 6500 1340 6620 1340 {lab=phi1eb}
+C {lab_pin.sym} 6620 1340 0 1 {name=l139 sig_type=std_logic lab=phi1eb}
+N 6820 1340 6900 1340 {lab=phi2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6920 1240 0 0 {name=MPI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 6940 1240 6940 1210 {lab=vdd}
 T {phi2 input, one small
-gate} 6850 1218 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6760 1440 0 0 {name=MNI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 6780 1440 6780 1470 {lab=vss}
+gate} 7010 1218 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6920 1440 0 0 {name=MNI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 6940 1440 6940 1470 {lab=vss}
 T {phi2 input, one small
-gate} 6850 1418 0 0 0.2 0.2 {layer=11}
-N 6740 1240 6740 1340 {lab=phi2}
-N 6740 1340 6740 1440 {lab=phi2}
-N 6780 1270 6780 1340 {lab=phi2i}
-N 6780 1340 6780 1410 {lab=phi2i}
-N 6780 1210 6780 1000 {lab=vdd}
-N 6780 1470 6780 1860 {lab=vss}
-N 6780 1340 7020 1340 {lab=phi2i}
-C {lab_wire.sym} 6900 1340 0 0 {name=l141 sig_type=std_logic lab=phi2i}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7040 1240 0 0 {name=MPI6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 7060 1240 7060 1210 {lab=vdd}
-T {drives 112u of gates} 7130 1218 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7040 1440 0 0 {name=MNI6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 7060 1440 7060 1470 {lab=vss}
-T {drives 112u of gates} 7130 1418 0 0 0.2 0.2 {layer=11}
-N 7020 1240 7020 1340 {lab=phi2i}
-N 7020 1340 7020 1440 {lab=phi2i}
-N 7060 1270 7060 1340 {lab=phi2d}
-N 7060 1340 7060 1410 {lab=phi2d}
-N 7060 1210 7060 1000 {lab=vdd}
-N 7060 1470 7060 1860 {lab=vss}
-N 7060 1340 7300 1340 {lab=phi2d}
-C {lab_wire.sym} 7180 1340 0 0 {name=l142 sig_type=std_logic lab=phi2d}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7320 1240 0 0 {name=MPI7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 7340 1240 7340 1210 {lab=vdd}
-T {drives 164u of gates} 7410 1218 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7320 1440 0 0 {name=MNI7 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 7340 1440 7340 1470 {lab=vss}
-T {drives 164u of gates} 7410 1418 0 0 0.2 0.2 {layer=11}
-N 7300 1240 7300 1340 {lab=phi2d}
-N 7300 1340 7300 1440 {lab=phi2d}
-N 7340 1270 7340 1340 {lab=phi2b}
-N 7340 1340 7340 1410 {lab=phi2b}
-N 7340 1210 7340 1000 {lab=vdd}
-N 7340 1470 7340 1860 {lab=vss}
-N 7340 1340 7460 1340 {lab=phi2b}
-C {lab_pin.sym} 7460 1340 0 1 {name=l143 sig_type=std_logic lab=phi2b}
-N 7660 1340 7740 1340 {lab=fast}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7760 1240 0 0 {name=MPI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 7780 1240 7780 1210 {lab=vdd}
-T {drives MPS} 7850 1218 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7760 1440 0 0 {name=MNI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 7780 1440 7780 1470 {lab=vss}
-T {drives MPS} 7850 1418 0 0 0.2 0.2 {layer=11}
-N 7740 1240 7740 1340 {lab=fast}
-N 7740 1340 7740 1440 {lab=fast}
-N 7780 1270 7780 1340 {lab=fastb}
-N 7780 1340 7780 1410 {lab=fastb}
-N 7780 1210 7780 1000 {lab=vdd}
-N 7780 1470 7780 1860 {lab=vss}
-N 7780 1340 7900 1340 {lab=fastb}
-C {lab_pin.sym} 7900 1340 0 1 {name=l145 sig_type=std_logic lab=fastb}
+gate} 7010 1418 0 0 0.2 0.2 {layer=11}
+N 6900 1240 6900 1340 {lab=phi2}
+N 6900 1340 6900 1440 {lab=phi2}
+N 6940 1270 6940 1340 {lab=phi2i}
+N 6940 1340 6940 1410 {lab=phi2i}
+N 6940 1210 6940 1000 {lab=vdd}
+N 6940 1470 6940 1860 {lab=vss}
+N 6940 1340 7180 1340 {lab=phi2i}
+C {lab_wire.sym} 7060 1340 0 0 {name=l141 sig_type=std_logic lab=phi2i}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 1240 0 0 {name=MPI6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 7220 1240 7220 1210 {lab=vdd}
+T {drives 112u of gates} 7290 1218 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1440 0 0 {name=MNI6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 7220 1440 7220 1470 {lab=vss}
+T {drives 112u of gates} 7290 1418 0 0 0.2 0.2 {layer=11}
+N 7180 1240 7180 1340 {lab=phi2i}
+N 7180 1340 7180 1440 {lab=phi2i}
+N 7220 1270 7220 1340 {lab=phi2d}
+N 7220 1340 7220 1410 {lab=phi2d}
+N 7220 1210 7220 1000 {lab=vdd}
+N 7220 1470 7220 1860 {lab=vss}
+N 7220 1340 7460 1340 {lab=phi2d}
+C {lab_wire.sym} 7340 1340 0 0 {name=l142 sig_type=std_logic lab=phi2d}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7480 1240 0 0 {name=MPI7 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 7500 1240 7500 1210 {lab=vdd}
+T {drives 164u of gates} 7570 1218 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7480 1440 0 0 {name=MNI7 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 7500 1440 7500 1470 {lab=vss}
+T {drives 164u of gates} 7570 1418 0 0 0.2 0.2 {layer=11}
+N 7460 1240 7460 1340 {lab=phi2d}
+N 7460 1340 7460 1440 {lab=phi2d}
+N 7500 1270 7500 1340 {lab=phi2b}
+N 7500 1340 7500 1410 {lab=phi2b}
+N 7500 1210 7500 1000 {lab=vdd}
+N 7500 1470 7500 1860 {lab=vss}
+N 7500 1340 7620 1340 {lab=phi2b}
+C {lab_pin.sym} 7620 1340 0 1 {name=l143 sig_type=std_logic lab=phi2b}
+N 7820 1340 7900 1340 {lab=fast}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7920 1240 0 0 {name=MPI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 7940 1240 7940 1210 {lab=vdd}
+T {drives MPS} 8010 1218 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7920 1440 0 0 {name=MNI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 7940 1440 7940 1470 {lab=vss}
+T {drives MPS} 8010 1418 0 0 0.2 0.2 {layer=11}
+N 7900 1240 7900 1340 {lab=fast}
+N 7900 1340 7900 1440 {lab=fast}
+N 7940 1270 7940 1340 {lab=fastb}
+N 7940 1340 7940 1410 {lab=fastb}
+N 7940 1210 7940 1000 {lab=vdd}
+N 7940 1470 7940 1860 {lab=vss}
+N 7940 1340 8060 1340 {lab=fastb}
+C {lab_pin.sym} 8060 1340 0 1 {name=l145 sig_type=std_logic lab=fastb}

@@ -116,7 +116,7 @@ Build everything, run the tests and the whole sign-off of both configurations, a
 
     make setup check
 
-`make` alone netlists the xschem cells into build/xschem, synthesises clockgen into build/clockgen/clockgen.spice (kit standard cells with an estimated wire load on every net) and draws the amplifier into build/layout/amplifier.gds. `make crossings` runs the crossings, and `make layout-png` redraws doc/amplifier_layout.png. Neither is part of CI.
+`make` alone netlists the xschem cells into build/xschem, synthesises clockgen into build/clockgen/clockgen.spice (kit standard cells with an estimated wire load on every net) and draws the amplifier into build/layout/amplifier.gds. `make crossings` runs the crossings, `make layout-png` redraws doc/amplifier_layout.png, and `make schematic-png` redraws doc/amplifier_schematic.png and doc/comparator_schematic.png under a headless X server (xvfb-run). None of them is part of CI.
 
 ## Layout of the repository
 
