@@ -158,3 +158,12 @@ Mapping the routed netlist
 
 Slack report format
    OpenSTA prints the worst slack as "worst slack max" and "worst slack min", and the flow bench's first parser expected "worst slack" and exited with an error. It now reads each slack by its kind.
+
+Schematics
+----------
+
+Port type of ibias
+   The first wired amplifier schematic netlisted with exit code 10 and no message, because ibias was drawn as an input pin while its symbol declares it inout, and the ports were not in the symbol's order. Every port now keeps its symbol's type and order, and the netlist is compared with the grid schematic's device by device and by exit code.
+
+Picture export
+   Exporting the schematics under xvfb-run hung, because the kit's xschemrc reads PDK, which named another kit in this environment, and xschem waited on an error dialog. The make target sets PDK=ihp-sg13g2, runs xschem with -q and no input, and passes absolute schematic paths.
