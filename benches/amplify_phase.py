@@ -219,10 +219,14 @@ xrefs vrefp vrefn vcm bench_references
 """
 
 
-def clocks_running(settings, edge=0.1e-9):
-    """phi1e 0..2T, bench input switch 0..2.5T, phi2 and the DAC lines 3T..7.5T, every 8T."""
+def clocks_running(settings, edge=0.1e-9, frame_periods=8):
+    """phi1e 0..2T, bench input switch 0..2.5T, phi2 and the DAC lines 3T..7.5T, every 8T.
+
+    A longer frame stretches the amplify phase, which then ends 0.5T before the frame does.
+    """
     period = settings.period
-    frame = 8 * period
+    frame = frame_periods * period
+    amplify_end = (frame_periods - 0.5) * period
 
     def high_at_start(fall, rise):
         return f"pulse({{vdd}} 0 {fall:.6g} {edge:g} {edge:g} {rise - fall - edge:.6g} {frame:.6g})"
@@ -234,9 +238,9 @@ def clocks_running(settings, edge=0.1e-9):
              f"vphi1e phi1e 0 {high_at_start(2 * period, frame)}",
              f"vphi1 phi1 0 {high_at_start(2.5 * period, frame)}",
              f"vphi1b phi1b 0 {low_at_start(2.5 * period, frame)}",
-             f"vphi2 phi2 0 {low_at_start(3 * period, 7.5 * period)}"]
+             f"vphi2 phi2 0 {low_at_start(3 * period, amplify_end)}"]
     for name, bit in DAC_CODE.items():
-        wave = low_at_start(3 * period, 7.5 * period) if bit else "0"
+        wave = low_at_start(3 * period, amplify_end) if bit else "0"
         lines.append(f"v{name} {name} 0 {wave}")
     return "\n".join(lines) + "\n"
 
@@ -254,12 +258,18 @@ def input_switches():
     lines = ["", "* input sampled on the bottom plates while phi1 is high",
              f"vinp_src vinp 0 {VCM + INPUT_DIFFERENTIAL / 2:g}",
              f"vinn_src vinn 0 {VCM - INPUT_DIFFERENTIAL / 2:g}"]
+    return "\n".join(lines + input_gates()) + "\n"
+
+
+def input_gates():
+    """Transmission gates from vinp and vinn to every bottom plate, on phi1 and phi1b."""
+    lines = []
     for side, source in (("p", "vinp"), ("n", "vinn")):
         for segment in SEGMENTS:
             plate = f"s{side}{segment}"
             lines.append(f"xin{side}{segment}_n {plate} phi1 {source} 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1")
             lines.append(f"xin{side}{segment}_p {plate} phi1b {source} vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def stage(amplifier="amplifier_hold", extra_ports=("cmc",), voltage_ac=0):

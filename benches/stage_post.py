@@ -50,9 +50,9 @@ def reconstruction_error(vin, code, residue, vref):
     return (code - 1.5) * vref / 2 + residue / 2 - vin
 
 
-def segment_deviation(vin, code, residue):
-    """Worst input-referred distance from each code's own straight line."""
-    worst = 0.0
+def line_deviations(vin, code, residue):
+    """Input-referred distance of each point from its own code's straight line."""
+    deviation = np.zeros(len(vin))
     for segment in np.unique(code):
         chosen = code == segment
         if np.count_nonzero(chosen) < 3:
@@ -60,9 +60,13 @@ def segment_deviation(vin, code, residue):
         slope, offset = np.polyfit(vin[chosen], residue[chosen], 1)
         if slope <= 0:
             raise WaveformError(f"code {segment} has slope {slope:.3f}")
-        deviation = np.max(np.abs(residue[chosen] - (slope * vin[chosen] + offset))) / slope
-        worst = max(worst, deviation)
-    return worst
+        deviation[chosen] = (residue[chosen] - (slope * vin[chosen] + offset)) / slope
+    return deviation
+
+
+def segment_deviation(vin, code, residue):
+    """Worst input-referred distance from each code's own straight line."""
+    return float(np.max(np.abs(line_deviations(vin, code, residue))))
 
 
 def inner_figures(table, edges, period, vdd):
