@@ -28,7 +28,7 @@ EDGE = 0.1e-9
 # amplify-phase transfer: the fixed code q = 2 subtracts Vref/4
 SHIFT = VREF / 4
 TRANSFER_RESIDUES = (0.0, -0.2, -0.1, 0.1, 0.2)
-FRAME_PERIODS = 12
+FRAME_PERIODS = 10
 
 # sampling network: a full-scale tone at 31/64 of the sample rate
 TONE_CONVERSIONS = 16
@@ -181,7 +181,18 @@ def stdcell_include(netlist_text):
 
 # Block runs
 
-def transfer_run(simulator, variants, cmc):
+def input_switches():
+    """The stage's own bootstrapped switches on phi1 through a kit driver.
+
+    The loop bench's kit transmission gates are not used here, because at ss_cold they bend the transfer
+    by about 2 mV over the residue range while the stage's own switches leave it straight.
+    """
+    return ["xbuf_phi1 phi1_driven phi1 vdd 0 sg13g2_buf_8",
+            "xtrackp vdd 0 phi1_driven vinp sp0 sp1 sp2 sp3a sp3b bootstrap_switch",
+            "xtrackn vdd 0 phi1_driven vinn sn0 sn1 sn2 sn3a sn3b bootstrap_switch"]
+
+
+def transfer_run(simulator, variants, cmc, netlist_text):
     """Stretched amplify phases after a warm-up, one for each residue."""
     settings = simulator.settings
     period = settings.period
@@ -199,9 +210,10 @@ def transfer_run(simulator, variants, cmc):
             else:
                 before = points[side][-1].split()[-1]
                 points[side].append(f"{change:.6g} {before} {change + EDGE:.6g} {value:.6g}")
-    sources = ["", "* input held for each stretched conversion"]
+    sources = ["", "* input held for each stretched conversion, through the source impedance"]
     for side in ("p", "n"):
-        sources.append(f"vin{side}_src vin{side} 0 pwl({' '.join(points[side])})")
+        sources.append(f"vin{side}_src src{side} 0 pwl({' '.join(points[side])})")
+        sources.append(f"rsrc{side} src{side} vin{side} 100")
 
     stop = (len(levels) - 1) * frame + (FRAME_PERIODS - 0.5) * period
     maximum_step = period / 12.5
@@ -213,8 +225,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata transfer.dat {' '.join(f'v({node})' for node in nodes)}
 """
-    body = (phase.supplies(settings) + phase.clocks_running(settings, frame_periods=FRAME_PERIODS)
-            + "\n".join(sources + phase.input_gates()) + "\n" + phase.stage()
+    body = (stdcell_include(netlist_text) + phase.supplies(settings)
+            + phase.clocks_running(settings, frame_periods=FRAME_PERIODS)
+            + "\n".join(sources + input_switches()) + "\n" + phase.stage()
             + f"\n.ic v(cmc)={cmc:.9g}\n")
     simulator.run("transfer", phase.deck(settings, "amplify phase transfer and steps", variants, body, control))
     table = phase.read_table(os.path.join(settings.folder, "transfer.dat"), [f"v({node})" for node in nodes], "time")
@@ -469,7 +482,7 @@ def main():
 
         # amplify-phase transfer and steps
         cmc = phase.start_values(simulator, variants)
-        ends, steps = transfer_run(simulator, variants, cmc)
+        ends, steps = transfer_run(simulator, variants, cmc, netlist_text)
         nominal = model.StageParameters(vref=VREF, capacitors=capacitors)
         decisions, _ = model.decide(nominal, np.array([SHIFT]))
         ideal = [float(model.transferred(nominal, np.array([SHIFT + residue / 2]), decisions)[0])
