@@ -258,18 +258,12 @@ def input_switches():
     lines = ["", "* input sampled on the bottom plates while phi1 is high",
              f"vinp_src vinp 0 {VCM + INPUT_DIFFERENTIAL / 2:g}",
              f"vinn_src vinn 0 {VCM - INPUT_DIFFERENTIAL / 2:g}"]
-    return "\n".join(lines + input_gates()) + "\n"
-
-
-def input_gates():
-    """Transmission gates from vinp and vinn to every bottom plate, on phi1 and phi1b."""
-    lines = []
     for side, source in (("p", "vinp"), ("n", "vinn")):
         for segment in SEGMENTS:
             plate = f"s{side}{segment}"
             lines.append(f"xin{side}{segment}_n {plate} phi1 {source} 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1")
             lines.append(f"xin{side}{segment}_p {plate} phi1b {source} vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1")
-    return lines
+    return "\n".join(lines) + "\n"
 
 
 def stage(amplifier="amplifier_hold", extra_ports=("cmc",), voltage_ac=0):

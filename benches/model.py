@@ -184,8 +184,9 @@ def stdcell_include(netlist_text):
 def input_switches():
     """The stage's own bootstrapped switches on phi1 through a kit driver.
 
-    The loop bench's kit transmission gates are not used here, because at ss_cold they bend the transfer
-    by about 2 mV over the residue range while the stage's own switches leave it straight.
+    Kit transmission gates, as in the loop bench, are not used here. At ss_cold they sit near threshold at
+    mid-rail and bend the transfer by 2 to 5 mV over the residue range, while the stage's own switches
+    leave it straight to within 0.1 mV.
     """
     return ["xbuf_phi1 phi1_driven phi1 vdd 0 sg13g2_buf_8",
             "xtrackp vdd 0 phi1_driven vinp sp0 sp1 sp2 sp3a sp3b bootstrap_switch",

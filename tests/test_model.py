@@ -300,3 +300,41 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert bench.main() != 0
     assert "agreement_uv" not in capsys.readouterr().out
+
+
+def pwl_levels(line):
+    """(time, value) pairs of a PWL source line with {vdd} written as 1."""
+    numbers = line[line.index("pwl(") + 4:-1].replace("{vdd}", "1").split()
+    return [(float(numbers[k]), float(numbers[k + 1])) for k in range(0, len(numbers), 2)]
+
+
+def test_decision_lines_follow_the_known_levels():
+    period = 6.25e-9
+    lines = {line.split()[0][1:-4]: line for line in bench.decision_lines([-0.3, 0.1, 0.3], period)}
+    assert sorted(lines) == ["dacn0", "dacn1", "dacn2", "dacp0", "dacp1", "dacp2"]
+
+    # value of each line in the middle of each conversion's phi2
+    def middle(name, index):
+        instant = (9.75 + 8 * index) * period
+        times, values = zip(*pwl_levels(lines[name]))
+        return np.interp(instant, times, values)
+
+    expected = {0: (0, 0, 0), 1: (1, 1, 0), 2: (1, 1, 1)}
+    for index, bits in expected.items():
+        for bit in range(3):
+            assert middle(f"dacp{bit}", index) == bits[bit]
+            assert middle(f"dacn{bit}", index) == 1 - bits[bit]
+
+    # every line is low outside phi2
+    for name in lines:
+        for index in range(3):
+            assert np.interp((13 + 8 * index) * period, *zip(*pwl_levels(lines[name]))) == 0
+
+
+def test_phase_sources_hold_the_sampling_phase_through_reset():
+    period = 6.25e-9
+    phi1 = bench.phase_source("phi1", period, True, 7, 5.5)
+    phi2 = bench.phase_source("phi2", period, False, 7.5, 4.5)
+    assert "pulse({vdd} 0 4.375e-08" in phi1
+    assert "pulse(0 {vdd} 4.6875e-08" in phi2
+    assert phi1.endswith(f" {8 * period:.6g})")
