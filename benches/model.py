@@ -110,6 +110,13 @@ def step_figures(time, output, final):
     return slew_rate, float(time_constant), float(dead_time)
 
 
+def slowest_step(fits):
+    """Lowest slew rate, longest time constant and longest dead time over several steps."""
+    if not fits:
+        raise BenchError("no step to measure")
+    return min(fit[0] for fit in fits), max(fit[1] for fit in fits), max(fit[2] for fit in fits)
+
+
 def tracking_fit(source, slope, plate):
     """Gain and delay of the bottom-plate voltage against the source tone, and the rms of what is left.
 
@@ -495,17 +502,15 @@ def main():
         progress(f"gain {transfer[0]:.6f}, cubic {transfer[1]:.5f} /V2, offset {transfer[2] * 1e3:.4f} mV, "
                  f"even term {transfer[3]:.5f} /V, not modelled")
 
+        # the largest steps of either sign
         fits = []
-        for (residue, time, output), target in zip(steps, ideal):
+        for residue, time, output in steps:
             if abs(residue) < 0.15:
                 continue
-            final = output[-1]
-            fits.append(step_figures(time, output, final))
-            progress(f"step to {final * 1e3:+.1f} mV: slew {fits[-1][0] / 1e6:.1f} V/us, "
+            fits.append(step_figures(time, output, output[-1]))
+            progress(f"step to {output[-1] * 1e3:+.1f} mV: slew {fits[-1][0] / 1e6:.1f} V/us, "
                      f"time constant {fits[-1][1] * 1e9:.3f} ns, dead time {fits[-1][2] * 1e9:.3f} ns")
-        slew_rate = min(fit[0] for fit in fits)
-        time_constant = max(fit[1] for fit in fits)
-        dead_time = max(fit[2] for fit in fits)
+        slew_rate, time_constant, dead_time = slowest_step(fits)
 
         # noise at the zero-residue operating point
         end = ends[TRANSFER_RESIDUES.index(0.0)]

@@ -338,3 +338,14 @@ def test_phase_sources_hold_the_sampling_phase_through_reset():
     assert "pulse({vdd} 0 4.375e-08" in phi1
     assert "pulse(0 {vdd} 4.6875e-08" in phi2
     assert phi1.endswith(f" {8 * period:.6g})")
+
+
+def test_slowest_step_in_either_order():
+    fast = (90e6, 1.5e-9, -0.3e-9)
+    slow = (60e6, 2.5e-9, 0.2e-9)
+    assert bench.slowest_step([fast, slow]) == slow
+    assert bench.slowest_step([slow, fast]) == slow
+    mixed = (60e6, 1.5e-9, 0.2e-9)
+    assert bench.slowest_step([mixed, (90e6, 2.5e-9, -0.3e-9)]) == (60e6, 2.5e-9, 0.2e-9)
+    with pytest.raises(BenchError):
+        bench.slowest_step([])
