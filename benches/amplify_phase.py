@@ -219,10 +219,14 @@ xrefs vrefp vrefn vcm bench_references
 """
 
 
-def clocks_running(settings, edge=0.1e-9):
-    """phi1e 0..2T, bench input switch 0..2.5T, phi2 and the DAC lines 3T..7.5T, every 8T."""
+def clocks_running(settings, edge=0.1e-9, frame_periods=8):
+    """phi1e 0..2T, bench input switch 0..2.5T, phi2 and the DAC lines 3T..7.5T, every 8T.
+
+    A longer frame stretches the amplify phase, which then ends 0.5T before the frame does.
+    """
     period = settings.period
-    frame = 8 * period
+    frame = frame_periods * period
+    amplify_end = (frame_periods - 0.5) * period
 
     def high_at_start(fall, rise):
         return f"pulse({{vdd}} 0 {fall:.6g} {edge:g} {edge:g} {rise - fall - edge:.6g} {frame:.6g})"
@@ -234,9 +238,9 @@ def clocks_running(settings, edge=0.1e-9):
              f"vphi1e phi1e 0 {high_at_start(2 * period, frame)}",
              f"vphi1 phi1 0 {high_at_start(2.5 * period, frame)}",
              f"vphi1b phi1b 0 {low_at_start(2.5 * period, frame)}",
-             f"vphi2 phi2 0 {low_at_start(3 * period, 7.5 * period)}"]
+             f"vphi2 phi2 0 {low_at_start(3 * period, amplify_end)}"]
     for name, bit in DAC_CODE.items():
-        wave = low_at_start(3 * period, 7.5 * period) if bit else "0"
+        wave = low_at_start(3 * period, amplify_end) if bit else "0"
         lines.append(f"v{name} {name} 0 {wave}")
     return "\n".join(lines) + "\n"
 

@@ -50,8 +50,8 @@ def reconstruction_error(vin, code, residue, vref):
     return (code - 1.5) * vref / 2 + residue / 2 - vin
 
 
-def segment_deviations(vin, code, residue):
-    """Input-referred distance of every point from its own code's straight line."""
+def line_deviations(vin, code, residue):
+    """Input-referred distance of each point from its own code's straight line."""
     deviation = np.zeros(len(vin))
     for segment in np.unique(code):
         chosen = code == segment
@@ -66,7 +66,7 @@ def segment_deviations(vin, code, residue):
 
 def segment_deviation(vin, code, residue):
     """Worst input-referred distance from each code's own straight line."""
-    return float(np.max(np.abs(segment_deviations(vin, code, residue))))
+    return float(np.max(np.abs(line_deviations(vin, code, residue))))
 
 
 def inner_figures(table, edges, period, vdd):

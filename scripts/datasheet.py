@@ -241,7 +241,7 @@ def plot_deviation(run, target, pyplot):
     figure, axes = pyplot.subplots(figsize=(5, 3.5))
     for corner, vdd in corners.items():
         record = stage_record(run, f"{corner}_msps_20", vdd, 20)
-        deviation = stage_post.segment_deviations(record["vin"], record["code"], record["held"])
+        deviation = stage_post.line_deviations(record["vin"], record["code"], record["held"])
         order = np.argsort(record["vin"])
         axes.plot(record["vin"][order], 1e6 * deviation[order], "o-", markersize=3, linewidth=0.8, label=corner)
     axes.set_xlabel("differential input (V)")
