@@ -167,3 +167,12 @@ Port type of ibias
 
 Picture export
    Exporting the schematics under xvfb-run hung, because the kit's xschemrc reads PDK, which named another kit in this environment, and xschem waited on an error dialog. The make target sets PDK=ihp-sg13g2, runs xschem with -q and no input, and passes absolute schematic paths.
+
+Model
+-----
+
+Bent transfer at ss_cold
+   The model bench's first transfer run sampled its input through kit transmission gates, which at 1.08 V and -40 C sit near threshold at mid-rail, so the ±0.1 V residues came out about 5% low. The fit gave a false cubic term of 1.15 /V², and the agreement at ss_cold was 1098 uV with a model SNDR of 43.9 dB. Gates four times wider still bent the transfer by about 2 mV. The transfer run now samples through the stage's own bootstrap_switch driven by a kit buffer, and the gain it gives matches the signal path's at every corner.
+
+Model bench over its CPU share
+   The first model bench took 285 CPU-seconds at tt, 89 of them in the transfer run with 16-period frames and a maximum step of T/25. Frames of 10 periods and a step of T/12.5 bring a corner to about 240 CPU-seconds.
