@@ -162,6 +162,9 @@ Slack report format
 Schematics
 ----------
 
+Device order and mismatch
+   After the wired redraw the comparator netlisted the same devices in another order, each device then drew another mismatch sample, and comparator sample 19 at tt stopped at 177 ns with "timestep too small" on vrefp (clean-clone run of commit 9b63c7a). The schematic now lists its devices in the earlier order, its netlist is identical to the grid schematic's, and the 30 samples at tt run again to a sigma of 2.85 mV (comparator bench).
+
 Port type of ibias
    The first wired amplifier schematic netlisted with exit code 10 and no message, because ibias was drawn as an input pin while its symbol declares it inout, and the ports were not in the symbol's order. Every port now keeps its symbol's type and order, and the netlist is compared with the grid schematic's device by device and by exit code.
 
