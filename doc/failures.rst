@@ -42,8 +42,11 @@ Timestep too small at 5 MS/s
 Stage step at 5 MS/s
    Raising the stage bench's maximum step from 0.5 ns to a twelfth of the master period (2.1 ns at 5 MS/s) moved the nominal figures at tt by under 0.5 uV and cut the run by a third, but with the amplifier's own SC-CMFB replica the whole sign-off then stopped at 5 MS/s with "timestep too small" on vrefp at tt and on vcm at ss_cold. The bench keeps the 0.5 ns step. A relative tolerance of 2e-3 or a trtol of 14 saved 18% of a run but moved held_residue by 13 uV, so neither is used.
 
+Master period in the mode-change run
+   The first mode-change post script took each conversion's master period from the last two clock edges, and its own test with a synthetic clock read the input 0.56 ns off, because crossings found on a sampled waveform move by up to half a time step. It now averages the six periods before each phi2e edge, which all lie in one conversion.
+
 CPU time over the plan
-   The whole of .ci/run took 234.5 to 245.5 CPU-minutes on 8 cores against the plan's 220, because every stage run simulates the extracted amplifier's 615 transistors. Drawing the amplifier with fewer, wider fingers (467 transistors) moved the output common mode at ss_cold from -22.3 to -26.7 mV and the summing-node common mode to -10.1 mV (stage bench, 20 MS/s), because the second-stage cascodes no longer matched their 2 um replicas, so the layout keeps its fingers. The KLU solver with a 1 ns maximum step ran single stage runs 5 to 35% faster with figures within 0.2 uV, but in a clean-clone run of the whole of .ci/run the stage at ff_cold and 20 MS/s stopped at 91 ns with "timestep too small" on vcm, mismatch sample 4 stopped on clk, and the run still took 245.2 CPU-minutes. Both were undone. The CPU time stays in signoff/pending.
+   The whole of .ci/run took 234.5 to 245.5 CPU-minutes on 8 cores against the plan's 220, because every stage run simulates the extracted amplifier's 615 transistors. Drawing the amplifier with fewer, wider fingers (467 transistors) moved the output common mode at ss_cold from -22.3 to -26.7 mV and the summing-node common mode to -10.1 mV (stage bench, 20 MS/s, amplifier extracted), because the second-stage cascodes no longer matched their 2 um replicas, so the layout keeps its fingers. The KLU solver with a 1 ns maximum step ran single stage runs 5 to 35% faster with figures within 0.2 uV (stage, settling and start-up benches, amplifier extracted), but in a clean-clone run of the whole of .ci/run the stage at ff_cold and 20 MS/s stopped at 91 ns with "timestep too small" on vcm, mismatch sample 4 stopped on clk, and the run still took 245.2 CPU-minutes. Both were undone. The CPU time stays in signoff/pending.
 
 Singular start of the extracted amplifier
    The switches bench stopped at ff_cold because ngspice reported a singular matrix on an inner joint of the replica's resistor, although gmin stepping then solved the operating point. The command benches now count a singular-matrix warning as a failure only when neither gmin nor source stepping completes.
@@ -148,7 +151,7 @@ clockgen
 --------
 
 Code over-constrained
-   With the phases' budget of 1.2 ns from the launching edge, code[0] had 0.044 ns of setup slack at the slow corner (flow bench). The back end reads code with the residue, four periods after capture, so code now gets a whole period, and the worst path is a DAC line with 0.144 ns.
+   With the phases' budget of 1.2 ns from the launching edge, code[0] had 0.044 ns of setup slack at the slow corner (flow bench, routed clockgen). The back end reads code with the residue, four periods after capture, so code now gets a whole period, and the worst path is a DAC line with 0.144 ns.
 
 Delay cells on cmp
    A minimum input delay of 0 on cmp made the flow insert five delay cells on the cmp paths for hold at the fast corner. cmp cannot move before phi1e has left clockgen, passed its buffer and turned the top plates off, so the minimum is now 0.5 ns and the delay cells are gone.
@@ -163,7 +166,7 @@ Schematics
 ----------
 
 Device order and mismatch
-   After the wired redraw the comparator netlisted the same devices in another order, each device then drew another mismatch sample, and comparator sample 19 at tt stopped at 177 ns with "timestep too small" on vrefp (clean-clone run of commit 9b63c7a). The schematic now lists its devices in the earlier order, its netlist is identical to the grid schematic's, and the 30 samples at tt run again to a sigma of 2.85 mV (comparator bench).
+   After the wired redraw the comparator netlisted the same devices in another order, each device then drew another mismatch sample, and comparator sample 19 at tt stopped at 177 ns with "timestep too small" on vrefp (clean-clone run of commit 9b63c7a). The schematic now lists its devices in the earlier order, its netlist is identical to the grid schematic's, and the 30 samples at tt run again to a sigma of 2.85 mV (comparator bench, schematic).
 
 Port type of ibias
    The first wired amplifier schematic netlisted with exit code 10 and no message, because ibias was drawn as an input pin while its symbol declares it inout, and the ports were not in the symbol's order. Every port now keeps its symbol's type and order, and the netlist is compared with the grid schematic's device by device and by exit code.
@@ -175,7 +178,7 @@ Model
 -----
 
 Bent transfer at ss_cold
-   The model bench's first transfer run sampled its input through kit transmission gates, which at 1.08 V and -40 C sit near threshold at mid-rail, so the ±0.1 V residues came out about 5% low. The fit gave a false cubic term of 1.15 /V², and the agreement at ss_cold was 1098 uV with a model SNDR of 43.9 dB. Gates four times wider still bent the transfer by about 2 mV. The transfer run now samples through the stage's own bootstrap_switch driven by a kit buffer, and the gain it gives matches the signal path's at every corner.
+   The model bench's first transfer run sampled its input through kit transmission gates, which at 1.08 V and -40 C sit near threshold at mid-rail, so the ±0.1 V residues came out about 5% low. The fit gave a false cubic term of 1.15 /V², and the agreement at ss_cold was 1098 uV with a model SNDR of 43.9 dB (model bench, amplifier extracted). Gates four times wider still bent the transfer by about 2 mV. The transfer run now samples through the stage's own bootstrap_switch driven by a kit buffer, and the gain it gives matches the signal path's at every corner.
 
 Model bench over its CPU share
-   The first model bench took 285 CPU-seconds at tt, 89 of them in the transfer run with 16-period frames and a maximum step of T/25. Frames of 10 periods and a step of T/12.5 bring a corner to about 240 CPU-seconds.
+   The first model bench took 285 CPU-seconds at tt (amplifier extracted), 89 of them in the transfer run with 16-period frames and a maximum step of T/25. Frames of 10 periods and a step of T/12.5 bring a corner to about 240 CPU-seconds.
