@@ -13,9 +13,9 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup netlists clockgen layout layout-png schematic-png levels test check stage signoff crossings modes datasheet clean
+.PHONY: all setup netlists clockgen layout extracted layout-png schematic-png levels test check stage signoff crossings modes datasheet clean
 
-all: netlists clockgen layout
+all: netlists clockgen layout extracted
 
 netlists: $(NETLISTS)
 
@@ -47,6 +47,13 @@ layout: build/layout/amplifier.gds
 build/layout/amplifier.gds: layout/amplifier.py
 	@mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/amplifier.py
+
+extracted: build/extracted/amplifier_merged.spice
+
+# Magic's extraction of the amplifier with its parallel fingers merged, for the stage benches
+build/extracted/amplifier_merged.spice: build/layout/amplifier.gds build/xschem/amplifier.spice scripts/merge_fingers.py
+	signoff extract signoff/amplifier.toml amplifier
+	$(PYTHON) scripts/merge_fingers.py build/extracted/amplifier.spice $@
 
 # picture of the drawn amplifier for the documents
 layout-png: build/layout/amplifier.gds
