@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 clockgen: build/clockgen/clockgen.spice
 
 # route clockgen with the stock flow and time it at the slow and fast corners
-build/clockgen/clockgen.v: rtl/clockgen.sv flow/config.mk flow/clockgen.sdc benches/flow.py
+build/clockgen/clockgen.v: rtl/clockgen.sv flow/config.mk flow/clockgen.sdc flow/pre_cts.tcl benches/flow.py
 	$(PYTHON) benches/flow.py --run
 	@mkdir -p build/clockgen
 	cp $(FLOW_RESULTS)/6_final.spef build/clockgen/clockgen.spef

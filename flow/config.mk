@@ -30,9 +30,8 @@ export DONT_BUFFER_PORTS = 1
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
-# clock tree within the Liberty fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 60
+# clock net left to the port's driver
+export PRE_CTS_TCL = $(FLOW_DIR)pre_cts.tcl
 
 # Fill without decap cells, because every transistor in clockgen costs time in every stage simulation.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
