@@ -17,7 +17,7 @@ MOS = re.compile(r"nmos|pmos|nfet|pfet")
 
 # kit devices that are no transistors and hold no transistors
 PASSIVES = {"cap_cmim", "cap_rfcmim", "rppd", "rsil", "rhigh", "cparasitic", "ptap1", "ntap1",
-            "dantenna", "dpantenna", "bondpad"}
+            "dantenna", "dpantenna", "bondpad", "isolbox"}
 
 
 class ScanError(Exception):

@@ -91,6 +91,14 @@ def test_first_definition_kept(tmp_path):
     assert len(flatten(top, parsed, "xdut.")) == 4
 
 
+def test_isolated_well_is_no_transistor(tmp_path):
+    print("an isolbox beside the switch adds no device and no error")
+    cells = CELLS.replace("xc out vss cap_cmim", "xwell in vdd vss isolbox l=4u w=6.8u\nxc out vss cap_cmim")
+    top, parsed = split_netlist(logical_lines(write_netlist(tmp_path, cells=cells)))
+    devices = flatten(top, parsed, "xdut.")
+    assert {device.name for device in devices} == {"xdut.xmn", "xdut.xmp", "xdut.xinv.mn", "xdut.xinv.mp"}
+
+
 def test_unterminated_subckt_fails(tmp_path):
     print("a subcircuit with no .ends")
     cells = CELLS.replace(".ends inverter", "")
