@@ -112,7 +112,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=Mcascode l=0.13u w=4u ng=1 m=1 
 C {lab_pin.sym} 220 590 0 1 {name=l63 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 180 620 0 0 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 650 0 1 {name=l65 sig_type=std_logic lab=discharge}
-C {lab_pin.sym} 220 620 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 620 0 1 {name=l66 sig_type=std_logic lab=discharge}
 T {shields Mdischarge, 4x Mdischarge keeps own Vds < vdd} 120 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 620 0 0 {name=Mdischarge l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 590 0 1 {name=l67 sig_type=std_logic lab=discharge}
@@ -222,3 +222,12 @@ C {sg13g2_pr/cap_cpara.sym} 1600 1650 0 0 {name=CW_bottom_gate model=cparasitic 
 C {lab_pin.sym} 1600 1620 0 1 {name=l131 lab=bottom_gate}
 C {lab_pin.sym} 1600 1680 0 1 {name=l132 lab=vss}
 T {wire estimate} 1560 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 1920 1650 0 0 {name=Dcascode_well model=isolbox l=4.7u w=7.3u spiceprefix=X}
+C {lab_pin.sym} 1920 1590 0 1 {name=l133 lab=discharge}
+C {lab_pin.sym} 1920 1650 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 1920 1710 0 1 {name=l135 lab=vss}
+T {isolated p-well holds Mcascode drain to bulk below 1.6 V} 1840 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2280 1650 0 0 {name=CW_well_tap model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2280 1620 0 1 {name=l136 lab=discharge}
+C {lab_pin.sym} 2280 1680 0 1 {name=l137 lab=vss}
+T {wire estimate} 2240 1700 0 0 0.2 0.2 {}
