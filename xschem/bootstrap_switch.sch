@@ -227,7 +227,7 @@ C {lab_pin.sym} 1920 1590 0 1 {name=l133 lab=discharge}
 C {lab_pin.sym} 1920 1650 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 1920 1710 0 1 {name=l135 lab=vss}
 T {isolated p-well holds Mcascode drain to bulk below 1.6 V} 1840 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2280 1650 0 0 {name=CW_well_tap model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2280 1620 0 1 {name=l136 lab=discharge}
-C {lab_pin.sym} 2280 1680 0 1 {name=l137 lab=vss}
-T {wire estimate} 2240 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 1650 0 0 {name=CW_well_tap model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2440 1620 0 1 {name=l136 lab=discharge}
+C {lab_pin.sym} 2440 1680 0 1 {name=l137 lab=vss}
+T {wire estimate} 2400 1700 0 0 0.2 0.2 {}
