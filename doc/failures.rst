@@ -64,7 +64,7 @@ Boost capacitor undershoot
    At turn-off the capacitor's bottom plate went below ground because the follower held the boost switch on while the gate discharged. The follower was made weak and the release device widened. At turn-on the bottom plate went below ground because it floated before the input device conducted, so the bottom-plate release is now delayed by a slow inverter pair.
 
 Cascode drain voltage
-   The discharge cascode's drain-to-source voltage grew while tracking because its source node sagged. A precharge device now parks that node at vdd and the discharge device was made weak. The drain-to-bulk voltage of the same device is still open (crossings run, 2.0 V at ff_cold and 1.32 V).
+   The discharge cascode's drain-to-source voltage grew while tracking because its source node sagged. A precharge device now parks that node at vdd and the discharge device was made weak. The same device still saw 2.0 V from drain to bulk at ff_cold and 1.32 V, above the kit's 1.6 V, because its drain follows the boosted gate while its bulk was the substrate. The cascode is now placed in the kit's isolated p-well (isolbox of 4.7 by 7.3 um) with the well tied to its source, the NWell ring to vdd and the substrate terminal to vss. The box is sized for the 1.24 um nBuLay enclosure that the kit's isolated-NMOS rules require around the device, its well tap and its gate contact. The terminal scan of the crossings configuration at ff_cold (terminals bench, bootstrap_switch schematic) then gives 1.23 V from drain to bulk on the cascode. The only devices left above 1.6 V are the sampling switches, Minput and Mfollow, at 2.0 V from gate to bulk.
 
 dac_switches
 ------------
