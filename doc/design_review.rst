@@ -151,9 +151,9 @@ The first transistor-level cut was read as netlists and run again at the slow co
    * - D7
      - The bootstrap switch's discharge cascode sees about 2.0 V from drain to bulk at ff, 1.32 V and -40 C, and the sampling switches and boost devices as much from gate to bulk while their channel is formed.
      - medium
-     - Not fixed. Every node of the discharge path that touches the boosted gate is an NMOS drain on the substrate, so lowering it needs a different discharge scheme or a lower boost.
+     - The discharge cascode sits in an isolated p-well (the kit's isolbox) with its bulk on its own source, which the precharge device parks at VDD while the switch tracks. The datasheet gives the reason for the gate-to-bulk voltage of the conducting devices.
      - the crossings run's terminal scan at ff_cold and 1.32 V.
-     - open; 2.003 V drain to bulk and 2.003 V gate to bulk (crossings run, extracted amplifier), listed in signoff/pending
+     - fixed; the cascode's drain to bulk is 1.23 V. The sampling switches, Minput and Mfollow see 2.0 V gate to bulk only while their channel is formed, and nothing else exceeds 1.6 V (terminal scan of crossings/crossings.toml at ff_cold, schematics with the amplifier extracted)
 
 Review of the revised plan
 --------------------------

@@ -48,6 +48,9 @@ Master period in the mode-change run
 CPU time over the plan
    The whole of .ci/run took 234.5 to 245.5 CPU-minutes on 8 cores against the plan's 220, because every stage run simulates the extracted amplifier's 615 transistors. Drawing the amplifier with fewer, wider fingers (467 transistors) moved the output common mode at ss_cold from -22.3 to -26.7 mV and the summing-node common mode to -10.1 mV (stage bench, 20 MS/s, amplifier extracted), because the second-stage cascodes no longer matched their 2 um replicas, so the layout keeps its fingers. The KLU solver with a 1 ns maximum step ran single stage runs 5 to 35% faster with figures within 0.2 uV (stage, settling and start-up benches, amplifier extracted), but in a clean-clone run of the whole of .ci/run the stage at ff_cold and 20 MS/s stopped at 91 ns with "timestep too small" on vcm, mismatch sample 4 stopped on clk, and the run still took 245.2 CPU-minutes. Both were undone. The CPU time stays in signoff/pending.
 
+Finger by finger
+   Magic writes each finger of the drawn amplifier as a transistor of its own, so the extracted amplifier held 615 of the stage's 1476 transistors, against 101 devices in its schematic, and every Newton step evaluated each of them. The stage benches now simulate Magic's extraction with the fingers that share model, W, L, gate, bulk and both diffusion nets merged into one device with m fingers and their areas and perimeters averaged per side (scripts/merge_fingers.py, 87 devices, every capacitor kept). A 150 ns stretch of the stage at tt took 104 s of CPU instead of 161 s for the same 8968 Newton iterations, and a whole stage run at tt and 20 MS/s 623 s instead of 912 s, beside each other. Its figures moved by at most 0.04 uV in deviation and 0.04 mV in output common mode (stage bench, tt, 20 MS/s, amplifier extracted).
+
 Singular start of the extracted amplifier
    The switches bench stopped at ff_cold because ngspice reported a singular matrix on an inner joint of the replica's resistor, although gmin stepping then solved the operating point. The command benches now count a singular-matrix warning as a failure only when neither gmin nor source stepping completes.
 
@@ -161,6 +164,9 @@ Mapping the routed netlist
 
 Slack report format
    OpenSTA prints the worst slack as "worst slack max" and "worst slack min", and the flow bench's first parser expected "worst slack" and exited with an error. It now reads each slack by its kind.
+
+Clock tree in every stage run
+   The routed clockgen made the stage, settling and start-up runs 46 to 89% longer than the synthesised netlist had. Its clock tree (a root and two leaf buf_2 cells, a dummy load and a buf_8 rebuffer) spread every master edge over several switching instants, and a 150 ns stretch of the stage at tt needed 8968 Newton iterations against 7255 with the registers clocked from the port. CTS now skips the clock net (flow/pre_cts.tcl), because the ten registers lie within 60 um of the port and its driver serves them directly. Setup slack is then 0.183 ns and hold slack 0.185 ns (flow bench), and a whole stage run at tt and 20 MS/s took 395 CPU-seconds on an otherwise idle machine, with deviation 1.68 uV and output common mode 1.88 mV (stage bench, amplifier extracted).
 
 Schematics
 ----------
