@@ -294,6 +294,43 @@ At ff_cold (1.32 V, -40 C) through four full-scale conversions, 1307 MOS devices
 
 Sixteen devices exceed the kit's 1.6 V, all in the two bootstrap switches. In each, the input device (xminput), the five segment switches (xmsw_b0 to xmsw_b3b) and the follower (xmfollow) see 2.003 V (negative side) or 1.997 V (positive side) gate to bulk, and the discharge cascode (xmcascode) sees the same drain to bulk, because its drain is the bootstrapped gate. Every other device stays at or below 1.575 V.
 
+The discharge cascode was then placed in an isolated p-well with its bulk on its own source, and clockgen lost its clock tree. ``signoff sim crossings/crossings.toml terminals --corner ff_cold`` on the circuits of commit f826854 (schematics, amplifier extracted, 1394 MOS devices) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 44 34
+
+   * - pair
+     - worst
+     - device
+     - where
+   * - VGS
+     - 1.524 V
+     - xdut.xcore.xtrackn.xminput
+     - the input device turning off after tracking
+   * - VGD
+     - 1.421 V
+     - xdut.xcore.xclock.x42.xn2
+     - a clockgen gate
+   * - VGB
+     - **1.997 V**
+     - xdut.xcore.xtrackn.xminput
+     - bootstrapped gate over the input at the end of tracking, channel still formed
+   * - VDS
+     - 1.566 V
+     - xdut.xcore.xclock.x38.xn0
+     - a clockgen gate's inner stack node
+   * - VDB
+     - 1.418 V
+     - xdut.xcore.xclock.xamplify_fall__dff_nn0.xn10
+     - an inner node of a clockgen flip-flop
+   * - VSB
+     - 1.418 V
+     - xdut.xcore.xclock.xamplify_fall__dff_nn0.xn9
+     - the same flip-flop
+
+Fourteen devices exceed 1.6 V, all gate to bulk while they conduct: the five segment switches, the input device and the follower of each bootstrap switch, at 1.997 V (negative side) and 1.991 V (positive side). The datasheet gives the reason under Device voltages. The cascode's drain sits at most 1.227 V above its bulk, and its largest pair is 1.354 V, gate to drain.
+
 Block benches after the comparator and nulling-resistor changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -373,7 +410,7 @@ amplifier_loop at ff_wcs, 5 MS/s
    The bench's start-up operating point does not solve.
 
 Terminal voltages
-   The bootstrap switches hold their devices 2.0 V gate to bulk and drain to bulk at ff_cold, against the kit's 1.6 V.
+   The bootstrap switches' sampling, input and follower devices see 2.0 V gate to bulk at ff_cold while their channel is formed, against the kit's 1.6 V. Since the cascode moved into its isolated well, no device exceeds 1.6 V on any other pair.
 
 The stage, settling and start-up benches are not run at the crossings, because each runs the whole stage through 12 or more conversions a corner, and they are not the blocks' shortest benches. The lower loop gain at fast_hot_low is therefore not yet measured as residue deviation.
 

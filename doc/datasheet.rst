@@ -88,7 +88,7 @@ Operating conditions
 Device voltages
 ~~~~~~~~~~~~~~~
 
-The kit allows 1.6 V between any two terminals of an sg13_lv device. The bootstrap switch lifts the gates of its sampling switches to about VDD + vin, which reaches 2.0 V at 1.32 V and a 0.8 V input. The discharge cascode whose drain is that boosted node sits in an isolated p-well (the kit's isolbox) with its bulk on its own source, so its drain junction sees at most 1.23 V. The five sampling switches, the boost input device and the follower of each switch still see 2.0 V from gate to bulk, but only while they conduct. Their channel then lies at the input voltage, so the oxide sees about VDD, and with the channel gone in hold their gates are at ground. Every other device stays below 1.6 V. These figures come from the terminal scan of crossings/crossings.toml at ff_cold and 1.32 V, run on the schematics with the amplifier extracted.
+The kit allows 1.6 V between any two terminals of an sg13_lv device. The bootstrap switch lifts the gates of its sampling switches to about VDD + vin, which reaches 2.0 V at 1.32 V and a 0.8 V input. The discharge cascode whose drain is that boosted node sits in an isolated p-well (the kit's isolbox) with its bulk on its own source, so no pair of its terminals sees more than 1.36 V. The five sampling switches, the boost input device and the follower of each switch still see 2.0 V from gate to bulk, but only while they conduct. Their channel then lies at the input voltage, so the oxide sees about VDD, and with the channel gone in hold their gates are at ground. Every other device stays below 1.6 V. These figures come from the terminal scan of crossings/crossings.toml at ff_cold and 1.32 V, run on the schematics with the amplifier extracted.
 
 Timing
 ------

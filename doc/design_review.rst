@@ -153,7 +153,7 @@ The first transistor-level cut was read as netlists and run again at the slow co
      - medium
      - The discharge cascode sits in an isolated p-well (the kit's isolbox) with its bulk on its own source, which the precharge device parks at VDD while the switch tracks. The datasheet gives the reason for the gate-to-bulk voltage of the conducting devices.
      - the crossings run's terminal scan at ff_cold and 1.32 V.
-     - fixed; the cascode's drain to bulk is 1.23 V. The sampling switches, Minput and Mfollow see 2.0 V gate to bulk only while their channel is formed, and nothing else exceeds 1.6 V (terminal scan of crossings/crossings.toml at ff_cold, schematics with the amplifier extracted)
+     - fixed; no pair of the cascode's terminals exceeds 1.36 V. The sampling switches, Minput and Mfollow see 2.0 V gate to bulk only while their channel is formed, and nothing else exceeds 1.6 V (terminal scan of crossings/crossings.toml at ff_cold, schematics with the amplifier extracted)
 
 Review of the revised plan
 --------------------------
