@@ -5,6 +5,7 @@
 .param tm={1/(8*msps*1e6)}
 .include $ROOT/benches/settling_input.inc
 .csparam tstop={tstop}
+.option klu
 
 * supply, references and bias
 vsupply vdd 0 pwl(0 0 2n {vdd})

@@ -7,7 +7,7 @@
 .csparam tm={tm}
 .csparam tstop={tstop}
 .csparam vdd={vdd}
-.option method=gear
+.option method=gear klu
 
 * supply, references and bias
 vsupply vdd 0 pwl(0 0 2n {vdd})

@@ -7,6 +7,7 @@
 .param tstop={(16.5+8*conversions+2)*tm}
 .param level=0.13
 .csparam tstop={tstop}
+.option klu
 
 * supply ramp from 0 V over the reset time
 vsupply vdd 0 pwl(0 0 {16*tm} {vdd})

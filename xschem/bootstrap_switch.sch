@@ -120,12 +120,12 @@ C {lab_pin.sym} 540 620 0 0 {name=l68 sig_type=std_logic lab=phi1_n}
 C {lab_pin.sym} 580 650 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 620 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {slow gate fall keeps Mcascode Vds low} 480 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 620 0 0 {name=Mprecharge l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 620 0 0 {name=Mprecharge l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 590 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 620 0 0 {name=l72 sig_type=std_logic lab=phi1_n}
 C {lab_pin.sym} 940 650 0 1 {name=l73 sig_type=std_logic lab=discharge}
 C {lab_pin.sym} 940 620 0 1 {name=l74 sig_type=std_logic lab=vdd}
-T {parks discharge node at vdd while tracking} 840 680 0 0 0.2 0.2 {}
+T {parks discharge node at vdd while tracking, 1u for the well capacitance} 840 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 880 0 0 {name=Msw_b0 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 850 0 1 {name=l75 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 180 880 0 0 {name=l76 sig_type=std_logic lab=gate}
