@@ -294,7 +294,7 @@ At ff_cold (1.32 V, -40 C) through four full-scale conversions, 1307 MOS devices
 
 Sixteen devices exceed the kit's 1.6 V, all in the two bootstrap switches. In each, the input device (xminput), the five segment switches (xmsw_b0 to xmsw_b3b) and the follower (xmfollow) see 2.003 V (negative side) or 1.997 V (positive side) gate to bulk, and the discharge cascode (xmcascode) sees the same drain to bulk, because its drain is the bootstrapped gate. Every other device stays at or below 1.575 V.
 
-The discharge cascode was then placed in an isolated p-well with its bulk on its own source, and clockgen lost its clock tree. ``signoff sim crossings/crossings.toml terminals --corner ff_cold`` on the circuits of commit f826854 (schematics, amplifier extracted, 1394 MOS devices) gives:
+The discharge cascode was then placed in an isolated p-well with its bulk on its own source, and clockgen lost its clock tree. ``signoff sim crossings/crossings.toml terminals --corner ff_cold`` on the circuits with the 1 um precharge device (commit 2e37582; schematics, amplifier extracted, 1394 MOS devices) gives:
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,7 @@ The discharge cascode was then placed in an isolated p-well with its bulk on its
      - device
      - where
    * - VGS
-     - 1.524 V
+     - 1.532 V
      - xdut.xcore.xtrackn.xminput
      - the input device turning off after tracking
    * - VGD
@@ -313,7 +313,7 @@ The discharge cascode was then placed in an isolated p-well with its bulk on its
      - xdut.xcore.xclock.x42.xn2
      - a clockgen gate
    * - VGB
-     - **1.997 V**
+     - **2.003 V**
      - xdut.xcore.xtrackn.xminput
      - bootstrapped gate over the input at the end of tracking, channel still formed
    * - VDS
@@ -321,15 +321,15 @@ The discharge cascode was then placed in an isolated p-well with its bulk on its
      - xdut.xcore.xclock.x38.xn0
      - a clockgen gate's inner stack node
    * - VDB
-     - 1.418 V
-     - xdut.xcore.xclock.xamplify_fall__dff_nn0.xn10
+     - 1.422 V
+     - xdut.xcore.xclock.xtrack_fall__dff_nn1.xn10
      - an inner node of a clockgen flip-flop
    * - VSB
-     - 1.418 V
-     - xdut.xcore.xclock.xamplify_fall__dff_nn0.xn9
+     - 1.422 V
+     - xdut.xcore.xclock.xtrack_fall__dff_nn1.xn9
      - the same flip-flop
 
-Fourteen devices exceed 1.6 V, all gate to bulk while they conduct: the five segment switches, the input device and the follower of each bootstrap switch, at 1.997 V (negative side) and 1.991 V (positive side). The datasheet gives the reason under Device voltages. The cascode's drain sits at most 1.227 V above its bulk, and its largest pair is 1.354 V, gate to drain.
+Fourteen devices exceed 1.6 V, all gate to bulk while they conduct: the five segment switches, the input device and the follower of each bootstrap switch, at 2.003 V (negative side) and 1.997 V (positive side). The datasheet gives the reason under Device voltages. The cascode's drain sits at most 1.230 V above its bulk, and its largest pair is 1.354 V, gate to drain.
 
 Block benches after the comparator and nulling-resistor changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -51,6 +51,9 @@ CPU time over the plan
 Finger by finger
    Magic writes each finger of the drawn amplifier as a transistor of its own, so the extracted amplifier held 615 of the stage's 1476 transistors, against 101 devices in its schematic, and every Newton step evaluated each of them. The stage benches now simulate Magic's extraction with the fingers that share model, W, L, gate, bulk and both diffusion nets merged into one device with m fingers and their areas and perimeters averaged per side (scripts/merge_fingers.py, 87 devices, every capacitor kept). A 150 ns stretch of the stage at tt took 104 s of CPU instead of 161 s for the same 8968 Newton iterations, and a whole stage run at tt and 20 MS/s 623 s instead of 912 s, beside each other. Its figures moved by at most 0.04 uV in deviation and 0.04 mV in output common mode (stage bench, tt, 20 MS/s, amplifier extracted).
 
+KLU at the plan's step
+   The KLU solver was tried again with the 0.5 ns maximum step. The only run that stopped (mismatch sample 1 at tt, on the isolated well's diode) stopped in the same place with the Sparse solver, so the earlier stops with KLU came with the 1 ns step. The stage, settling and start-up benches now use KLU. With the merged fingers, the unbuffered clock net and KLU, the 13 runs of the stage bench took 97.5 CPU-minutes, eight at a time, against 187 in the clean-clone run of cafd246. Together with the isolated well and the wider precharge device, the nominal deviations moved by at most 0.7 uV. The mismatch samples draw anew, because the merged amplifier has 87 devices to draw for instead of 615, and their worst is 7.4 uV against 7.8 uV (stage bench, amplifier extracted).
+
 Singular start of the extracted amplifier
    The switches bench stopped at ff_cold because ngspice reported a singular matrix on an inner joint of the replica's resistor, although gmin stepping then solved the operating point. The command benches now count a singular-matrix warning as a failure only when neither gmin nor source stepping completes.
 
@@ -68,6 +71,9 @@ Boost capacitor undershoot
 
 Cascode drain voltage
    The discharge cascode's drain-to-source voltage grew while tracking because its source node sagged. A precharge device now parks that node at vdd and the discharge device was made weak. The same device still saw 2.0 V from drain to bulk at ff_cold and 1.32 V, above the kit's 1.6 V, because its drain follows the boosted gate while its bulk was the substrate. The cascode is now placed in the kit's isolated p-well (isolbox of 4.7 by 7.3 um) with the well tied to its source, the NWell ring to vdd and the substrate terminal to vss. The box is sized for the 1.24 um nBuLay enclosure that the kit's isolated-NMOS rules require around the device, its well tap and its gate contact. The terminal scan of the crossings configuration at ff_cold (terminals bench, bootstrap_switch schematic) then gives 1.23 V from drain to bulk on the cascode. The only devices left above 1.6 V are the sampling switches, Minput and Mfollow, at 2.0 V from gate to bulk.
+
+Mismatch sample after the isolated well
+   With the cascode in its isolated well, stage mismatch sample 1 at tt stopped at 792.6 ns with "timestep too small" on the well's junction diode, with the Sparse solver and with KLU alike, while the node sat at vdd in mid-track. The well adds about 13 fF of junction capacitance to the discharge node, which the 0.5 um precharge device charged late. The precharge device is now 1 um wide, and all 13 stage runs finish (stage bench, every corner and rate and 5 samples, amplifier extracted).
 
 dac_switches
 ------------
