@@ -75,6 +75,9 @@ Cascode drain voltage
 Mismatch sample after the isolated well
    With the cascode in its isolated well, stage mismatch sample 1 at tt stopped at 792.6 ns with "timestep too small" on the well's junction diode, with the Sparse solver and with KLU alike, while the node sat at vdd in mid-track. The well adds about 13 fF of junction capacitance to the discharge node, which the 0.5 um precharge device charged late. The precharge device is now 1 um wide, and all 13 stage runs finish (stage bench, every corner and rate and 5 samples, amplifier extracted).
 
+Mismatch sample of the comparator bench
+   The clean-clone run of commit 840b212 then stopped comparator sample 11 at tt at 426 ns with "timestep too small" on the same diode of the isolated well, and a global gmin of 1e-11 S did not help. The kit's well diode has a series resistance whose inner node sees almost no conductance at zero bias. Every bench of signoff/mobshift.toml now runs with a 1e15 ohm shunt from every node to ground (rshunt), which leaks under 1 fA. All 30 samples then finish, with a sigma of 2.84 mV against 2.85 mV and the nominal trip point within 0.2 uV (comparator bench, tt). A shunt of 1e12 ohm also cured the stop but moved the trip point by 75 uV, so it is not used.
+
 dac_switches
 ------------
 
