@@ -155,7 +155,8 @@ def move_gates(cell, net, probe):
         if line[0].lower() in "xm":
             name, nodes, model, _ = instance(line)
             if is_mos(model) and len(nodes) == 4 and nodes[1] == net:
-                if nodes[0] == net:
+                # An extractor may name either diffusion the drain, so a diode can have its gate on the source.
+                if net in (nodes[0], nodes[2]):
                     kept.append(name)
                 else:
                     words = line.split()

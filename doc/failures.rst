@@ -54,6 +54,9 @@ Finger by finger
 KLU at the plan's step
    The KLU solver was tried again with the 0.5 ns maximum step. The only run that stopped (mismatch sample 1 at tt, on the isolated well's diode) stopped in the same place with the Sparse solver, so the earlier stops with KLU came with the 1 ns step. The stage, settling and start-up benches now use KLU. With the merged fingers, the unbuffered clock net and KLU, the 13 runs of the stage bench took 97.5 CPU-minutes, eight at a time, against 187 in the clean-clone run of cafd246. Together with the isolated well and the wider precharge device, the nominal deviations moved by at most 0.7 uV. The mismatch samples draw anew, because the merged amplifier has 87 devices to draw for instead of 615, and their worst is 7.4 uV against 7.8 uV (stage bench, amplifier extracted).
 
+Diode fingers in the opened common-mode loop
+   The loop bench opens the first-stage common-mode loop by moving every gate on ncm to a probe, except the diode-connected device, which it found by its drain alone. Magic names either diffusion of a finger the drain, so one of the two fingers of the ncm diode had its gate on the probe, and the bench reported 87.5 deg and 44.9 dB for a loop that was opened in the wrong place (loop bench at tt, 20 MS/s, clean-clone run of cafd246, amplifier extracted). With the fingers merged, the whole diode moved to the probe and the bench reported 74.7 deg. A device whose gate shares a net with either diffusion now keeps its gate, and the loop gives 82.0 deg at tt and at least 79.9 deg over the corners (loop bench, amplifier extracted).
+
 Singular start of the extracted amplifier
    The switches bench stopped at ff_cold because ngspice reported a singular matrix on an inner joint of the replica's resistor, although gmin stepping then solved the operating point. The command benches now count a singular-matrix warning as a failure only when neither gmin nor source stepping completes.
 

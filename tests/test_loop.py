@@ -182,6 +182,17 @@ def test_common_mode_loops_opened_by_net():
     assert any(line.startswith("XCSP outp cmc ") for line in variants["amplifier_cmfb_break"].lines)
 
 
+def test_extracted_diode_fingers_keep_their_gates_either_way_round():
+    extracted = AMPLIFIER.replace(
+        "XMND ncm ncm vss vss sg13_lv_nmos w=20u l=0.5u ng=2 m=1",
+        "X0 ncm ncm vss vss sg13_lv_nmos w=10u l=0.5u\nX1 vss ncm ncm vss sg13_lv_nmos w=10u l=0.5u")
+    text, report = phase.amplifier_variants(phase.read_subckts(extracted))
+    print(report)
+    assert report["first_stage"] == (["XMN1B"], ["X0", "X1"])
+    opened = phase.read_subckts(text)["amplifier_first_stage_break"]
+    assert "X1 vss ncm ncm vss sg13_lv_nmos w=10u l=0.5u" in opened.lines
+
+
 def test_missing_loop_net_fails():
     cells = phase.read_subckts(re.sub(r"\bncm\b", "nbias", AMPLIFIER))
     with pytest.raises(BenchError, match="ncm"):
