@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, against the requirements alone, by working concrete cases through it at the worst corner. Each fault below was shown with a failing case and the plan was changed. No limit was eased. The status column says what exists in the project today. Its figures come from one whole sign-off, .ci/run on a clean clone of commit acbfa04, with the amplifier extracted from its layout and the other cells from their schematics, at the worst corner of each row. The statuses of D5, D6, P1 and P2 give the later run of commit cafd246, in which clockgen is the routed netlist of its OpenROAD flow and the model is built.
+The plan was reviewed before any circuit was drawn, against the requirements alone, by working concrete cases through it at the worst corner. Each fault below was shown with a failing case and the plan was changed. No limit was eased. The status column says what exists in the project today. Its figures come from one whole sign-off, .ci/run on a clean clone of commit acbfa04, with the amplifier extracted from its layout and the other cells from their schematics, at the worst corner of each row. The statuses of D5, D6, P1 and P2 give the later run of commit 22d36c3, in which clockgen is the routed netlist of its OpenROAD flow, the model is built and the stage benches simulate the extracted amplifier with its fingers merged. The status of D7 gives the crossings run that it names.
 
 First review
 ------------
@@ -141,13 +141,13 @@ The first transistor-level cut was read as netlists and run again at the slow co
      - high
      - Every bench is sized by conversions: the stage bench runs a 4-cycle reset, one warm-up and 16 measured conversions.
      - .ci/run prints its CPU time, and the README gives the CPU of each bench.
-     - open; 368.0 CPU-minutes for the whole of .ci/run on 8 cores, over the 220 of the plan (245.5 at acbfa04), because the extracted amplifier and the routed clockgen slow every stage run; listed in signoff/pending, and the README gives the CPU of each bench
+     - fixed; 183.9 CPU-minutes for the whole of .ci/run on 8 cores, within the 220 of the plan (368.0 at cafd246), after the extracted amplifier's fingers were merged, clockgen's clock tree was left out and the stage-family benches moved to KLU; the README gives the CPU of each bench
    * - D6
      - Two of the five mismatch samples of the stage stopped with "timestep too small".
      - medium
      - Every inner node carries its estimated wire load, the clockgen nets included.
      - residue_deviation_mismatch with 5 samples.
-     - fixed; all 5 samples finish, deviation at most 7.8 µV; clockgen's nets now carry their routed capacitance from the flow
+     - fixed; all 5 samples finish, deviation at most 7.4 µV; clockgen's nets now carry their routed capacitance from the flow, and a 1e15 ohm shunt on every node keeps the isolated well's diode from stopping a sample
    * - D7
      - The bootstrap switch's discharge cascode sees about 2.0 V from drain to bulk at ff, 1.32 V and -40 C, and the sampling switches and boost devices as much from gate to bulk while their channel is formed.
      - medium
@@ -173,13 +173,13 @@ Review of the revised plan
      - high
      - The table counts reset, warm-up and every fault at 25 CPU-seconds a conversion and sums to 220 CPU-minutes.
      - .ci/run prints its CPU time; the README's table of CPU per bench.
-     - open; .ci/run printed 368.0 CPU-minutes, over the 220 of the plan, with the model bench at 18 minutes and its fault at four corners
+     - fixed; .ci/run printed 183.9 CPU-minutes, within the 220 of the plan, with the model bench at 6 minutes and its fault at four corners
    * - P2
      - A line through a segment's ends and middle fits a cubic exactly, so three levels a code cannot see a cubic term.
      - high
      - Four levels a code, at the segment's ends and thirds, in the stage bench and in the model's own transistor run.
      - a test of the stage post script with a known cubic at the bench's levels; model_agreement.
-     - built; the stage post script and the model bench use the same 16 levels, a test with a known cubic passes in CI, and model_agreement is at most 16.8 µV (ss_cold)
+     - built; the stage post script and the model bench use the same 16 levels, a test with a known cubic passes in CI, and model_agreement is at most 15.95 µV (ss_cold)
    * - P3
      - Benches that read device parameters inside the amplifier fail once the amplifier is extracted, because extraction renumbers devices.
      - high

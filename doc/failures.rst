@@ -46,7 +46,7 @@ Master period in the mode-change run
    The first mode-change post script took each conversion's master period from the last two clock edges, and its own test with a synthetic clock read the input 0.56 ns off, because crossings found on a sampled waveform move by up to half a time step. It now averages the six periods before each phi2e edge, which all lie in one conversion.
 
 CPU time over the plan
-   The whole of .ci/run took 234.5 to 245.5 CPU-minutes on 8 cores against the plan's 220, because every stage run simulates the extracted amplifier's 615 transistors. Drawing the amplifier with fewer, wider fingers (467 transistors) moved the output common mode at ss_cold from -22.3 to -26.7 mV and the summing-node common mode to -10.1 mV (stage bench, 20 MS/s, amplifier extracted), because the second-stage cascodes no longer matched their 2 um replicas, so the layout keeps its fingers. The KLU solver with a 1 ns maximum step ran single stage runs 5 to 35% faster with figures within 0.2 uV (stage, settling and start-up benches, amplifier extracted), but in a clean-clone run of the whole of .ci/run the stage at ff_cold and 20 MS/s stopped at 91 ns with "timestep too small" on vcm, mismatch sample 4 stopped on clk, and the run still took 245.2 CPU-minutes. Both were undone. The CPU time stays in signoff/pending.
+   The whole of .ci/run took 234.5 to 245.5 CPU-minutes on 8 cores against the plan's 220, because every stage run simulates the extracted amplifier's 615 transistors. Drawing the amplifier with fewer, wider fingers (467 transistors) moved the output common mode at ss_cold from -22.3 to -26.7 mV and the summing-node common mode to -10.1 mV (stage bench, 20 MS/s, amplifier extracted), because the second-stage cascodes no longer matched their 2 um replicas, so the layout keeps its fingers. The KLU solver with a 1 ns maximum step ran single stage runs 5 to 35% faster with figures within 0.2 uV (stage, settling and start-up benches, amplifier extracted), but in a clean-clone run of the whole of .ci/run the stage at ff_cold and 20 MS/s stopped at 91 ns with "timestep too small" on vcm, mismatch sample 4 stopped on clk, and the run still took 245.2 CPU-minutes. Both were undone. The CPU time then stayed in signoff/pending until the three entries below brought the whole of .ci/run to 162.7 and 183.9 CPU-minutes (clean-clone runs of commits 5318b7e and 22d36c3).
 
 Finger by finger
    Magic writes each finger of the drawn amplifier as a transistor of its own, so the extracted amplifier held 615 of the stage's 1476 transistors, against 101 devices in its schematic, and every Newton step evaluated each of them. The stage benches now simulate Magic's extraction with the fingers that share model, W, L, gate, bulk and both diffusion nets merged into one device with m fingers and their areas and perimeters averaged per side (scripts/merge_fingers.py, 87 devices, every capacitor kept). A 150 ns stretch of the stage at tt took 104 s of CPU instead of 161 s for the same 8968 Newton iterations, and a whole stage run at tt and 20 MS/s 623 s instead of 912 s, beside each other. Its figures moved by at most 0.04 uV in deviation and 0.04 mV in output common mode (stage bench, tt, 20 MS/s, amplifier extracted).
