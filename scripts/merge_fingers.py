@@ -1,38 +1,13 @@
 #!/usr/bin/env python3
 """Parallel fingers merged for simulation"""
-import re
+import os
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from amplify_phase import BenchError as NetlistError, joined_lines, spice_number  # noqa: E402
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 GEOMETRY = ("ad", "as", "pd", "ps")
-
-
-class NetlistError(Exception):
-    pass
-
-
-def _joined_lines(text):
-    """Lines with SPICE continuations ('+') joined to the line before."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if line.startswith("+"):
-            if not out:
-                raise NetlistError("continuation before any line")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
-def _value(text):
-    """A SPICE number with an engineering suffix, in SI units."""
-    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?", text.lower())
-    if not m:
-        raise NetlistError(f"not a number: {text!r}")
-    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}[m.group(2)]
-    return float(m.group(1)) * scale
 
 
 def _parse_mos(line):
@@ -65,7 +40,7 @@ def merge(text):
     perimeter, so currents and charges are unchanged. A finger whose source is the group's
     drain adds its source geometry to the drain side.
     """
-    lines = _joined_lines(text)
+    lines = joined_lines(text)
     groups = {}      # key -> dict(drain, source, fingers, sums, params, name)
     order = []       # lines and group keys in their first order
     fingers = 0
@@ -93,10 +68,10 @@ def merge(text):
         grp["m"] += 1
         forward = d == grp["drain"]
         sums = grp["sums"]
-        sums["ad"] += _value(params["ad"] if forward else params["as"])
-        sums["pd"] += _value(params["pd"] if forward else params["ps"])
-        sums["as"] += _value(params["as"] if forward else params["ad"])
-        sums["ps"] += _value(params["ps"] if forward else params["pd"])
+        sums["ad"] += spice_number(params["ad"] if forward else params["as"])
+        sums["pd"] += spice_number(params["pd"] if forward else params["ps"])
+        sums["as"] += spice_number(params["as"] if forward else params["ad"])
+        sums["ps"] += spice_number(params["ps"] if forward else params["pd"])
     if in_subckt:
         raise NetlistError("no .ends after the last .subckt")
     if fingers == 0:

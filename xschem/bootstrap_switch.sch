@@ -161,31 +161,31 @@ C {lab_pin.sym} 220 1110 0 1 {name=l95 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 180 1140 0 0 {name=l96 sig_type=std_logic lab=helper_gate}
 C {lab_pin.sym} 220 1170 0 1 {name=l97 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 220 1140 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {cancels body effect, Ron spread 15 to 4 pct} 120 1200 0 0 0.2 0.2 {}
+T {cancels body effect, Ron spread 1.3 pct at tt, 8.9 at ss_cold} 120 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1140 0 0 {name=Mhelp_b1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1110 0 1 {name=l99 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 540 1140 0 0 {name=l100 sig_type=std_logic lab=helper_gate}
 C {lab_pin.sym} 580 1170 0 1 {name=l101 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 580 1140 0 1 {name=l102 sig_type=std_logic lab=vdd}
-T {cancels body effect, Ron spread 15 to 4 pct} 480 1200 0 0 0.2 0.2 {}
+T {cancels body effect, Ron spread 1.3 pct at tt, 8.9 at ss_cold} 480 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 1140 0 0 {name=Mhelp_b2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 1110 0 1 {name=l103 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 900 1140 0 0 {name=l104 sig_type=std_logic lab=helper_gate}
 C {lab_pin.sym} 940 1170 0 1 {name=l105 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 940 1140 0 1 {name=l106 sig_type=std_logic lab=vdd}
-T {cancels body effect, Ron spread 15 to 4 pct} 840 1200 0 0 0.2 0.2 {}
+T {cancels body effect, Ron spread 1.3 pct at tt, 8.9 at ss_cold} 840 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1140 0 0 {name=Mhelp_b3a l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1110 0 1 {name=l107 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1260 1140 0 0 {name=l108 sig_type=std_logic lab=helper_gate}
 C {lab_pin.sym} 1300 1170 0 1 {name=l109 sig_type=std_logic lab=b3a}
 C {lab_pin.sym} 1300 1140 0 1 {name=l110 sig_type=std_logic lab=vdd}
-T {cancels body effect, Ron spread 15 to 4 pct} 1200 1200 0 0 0.2 0.2 {}
+T {cancels body effect, Ron spread 1.3 pct at tt, 8.9 at ss_cold} 1200 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 1140 0 0 {name=Mhelp_b3b l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 1110 0 1 {name=l111 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1620 1140 0 0 {name=l112 sig_type=std_logic lab=helper_gate}
 C {lab_pin.sym} 1660 1170 0 1 {name=l113 sig_type=std_logic lab=b3b}
 C {lab_pin.sym} 1660 1140 0 1 {name=l114 sig_type=std_logic lab=vdd}
-T {cancels body effect, Ron spread 15 to 4 pct} 1560 1200 0 0 0.2 0.2 {}
+T {cancels body effect, Ron spread 1.3 pct at tt, 8.9 at ss_cold} 1560 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 1400 0 0 {name=Cwire_gate model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 1 {name=l115 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 200 1430 0 1 {name=l116 sig_type=std_logic lab=vss}
