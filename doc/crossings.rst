@@ -392,6 +392,39 @@ The comparator's strobe switch then moved below its sink, and the amplifier's nu
 
 The amplifier_loop bench at ff_wcs and 5 MS/s stopped in its start-up operating point with a singular matrix on an extracted inner net, so that combination has no figure.
 
+Loop bench after the diode fix
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every loop.cm_phase_margin_deg above came from a loop bench that opened the first-stage common-mode loop in the wrong place, because one finger of the extracted ncm diode had its gate moved to the probe (doc/failures.rst, amplifier). ``signoff sim crossings/crossings.toml loop -j 8`` on the circuits of commit 22d36c3, with the amplifier extracted, gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 8 14 14 14 14
+
+   * - figure
+     - limit
+     - rate
+     - slow_cold
+     - fast_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - loop.cm_phase_margin_deg
+     - ≥ 45
+     - 20 / 5
+     - 93.3 / 85.3
+     - 87.8 / 88.0
+     - 78.0 / 80.9
+     - 86.5 / 89.1
+   * - loop.phase_margin_deg
+     - ≥ 55
+     - 5
+     - 65.5
+     - **52.0**
+     - 57.2
+     - 70.0
+
+The differential loop still misses 55 deg at fast_hot_low and 5 MS/s.
+
 Open items
 ----------
 

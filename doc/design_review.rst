@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, against the requirements alone, by working concrete cases through it at the worst corner. Each fault below was shown with a failing case and the plan was changed. No limit was eased. The status column says what exists in the project today. Its figures come from one whole sign-off, .ci/run on a clean clone of commit acbfa04, with the amplifier extracted from its layout and the other cells from their schematics, at the worst corner of each row. The statuses of D5, D6, P1 and P2 give the later run of commit 22d36c3, in which clockgen is the routed netlist of its OpenROAD flow, the model is built and the stage benches simulate the extracted amplifier with its fingers merged. The status of D7 gives the crossings run that it names.
+The plan was reviewed before any circuit was drawn, against the requirements alone, by working concrete cases through it at the worst corner. Each fault below was shown with a failing case and the plan was changed. No limit was eased. The status column says what exists in the project today. Its figures come from one whole sign-off, .ci/run on a clean clone of commit acbfa04, with the amplifier extracted from its layout and the other cells from their schematics, at the worst corner of each row. The statuses of S4, D5, D6, P1 and P2 give the later run of commit 22d36c3, in which clockgen is the routed netlist of its OpenROAD flow, the model is built and the stage benches simulate the extracted amplifier with its fingers merged. The status of D7 gives the crossings run that it names.
 
 First review
 ------------
@@ -95,7 +95,7 @@ Second review
      - medium
      - Each common-mode loop is broken in turn with the other closed, and the smaller margin is reported as loop.cm_phase_margin_deg.
      - loop bench.
-     - built; smallest margin 84.2°
+     - built; smallest margin 79.9° at ff_cold and 20 MS/s. The 84.2° of the first run came from a loop opened in the wrong place, because the bench moved the gate of an extracted diode finger whose gate net was its source
 
 Review of the first cut
 -----------------------

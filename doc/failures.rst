@@ -178,7 +178,7 @@ Slack report format
    OpenSTA prints the worst slack as "worst slack max" and "worst slack min", and the flow bench's first parser expected "worst slack" and exited with an error. It now reads each slack by its kind.
 
 Clock tree in every stage run
-   The routed clockgen made the stage, settling and start-up runs 46 to 89% longer than the synthesised netlist had. Its clock tree (a root and two leaf buf_2 cells, a dummy load and a buf_8 rebuffer) spread every master edge over several switching instants, and a 150 ns stretch of the stage at tt needed 8968 Newton iterations against 7255 with the registers clocked from the port. CTS now skips the clock net (flow/pre_cts.tcl), because the ten registers lie within 60 um of the port and its driver serves them directly. Setup slack is then 0.183 ns and hold slack 0.185 ns (flow bench), and a whole stage run at tt and 20 MS/s took 395 CPU-seconds on an otherwise idle machine, with deviation 1.68 uV and output common mode 1.88 mV (stage bench, amplifier extracted).
+   The routed clockgen made the stage, settling and start-up runs 46 to 89% longer than the synthesised netlist had. Its clock tree (a root and two leaf buf_2 cells, a dummy load and a buf_8 rebuffer) spread every master edge over several switching instants, and a 150 ns stretch of the stage at tt needed 8968 Newton iterations against 7255 with the registers clocked from the port. CTS now skips the clock net (flow/pre_cts.tcl), because the ten registers lie at most 86 um of Manhattan distance from the port and its driver serves them directly through 13.5 fF of routed wire. Setup slack is then 0.183 ns and hold slack 0.185 ns (flow bench), and a whole stage run at tt and 20 MS/s took 395 CPU-seconds beside at most two other simulations, with deviation 1.68 uV and output common mode 1.88 mV (stage bench, amplifier extracted).
 
 Schematics
 ----------

@@ -101,7 +101,7 @@ Four planted faults check that the sign-off catches a designer's slip: the DAC's
 
 ## clockgen
 
-clockgen goes through the stock OpenROAD flow for ihp-sg13g2 (flow/config.mk) on a 60 x 60 um core. The flow repairs timing at the slow and fast corners, buffers no port, builds no clock tree (flow/pre_cts.tcl) and places fill cells without decap, because every transistor and every switching instant of clockgen is simulated in every stage run. The ten registers lie within 60 um of the clock port, whose driver serves them directly. `python3 benches/flow.py --run` runs the flow in build/flow and then times the result, and `make clockgen` calls it and maps the final netlist to build/clockgen/clockgen.spice. Each net there carries its routed capacitance from the flow's SPEF file, coupling included and lumped to ground.
+clockgen goes through the stock OpenROAD flow for ihp-sg13g2 (flow/config.mk) on a 60 x 60 um core. The flow repairs timing at the slow and fast corners, buffers no port, builds no clock tree (flow/pre_cts.tcl) and places fill cells without decap, because every transistor and every switching instant of clockgen is simulated in every stage run. The ten registers lie at most 86 um of Manhattan distance from the clock port, and its driver serves them directly through 13.5 fF of routed wire. `python3 benches/flow.py --run` runs the flow in build/flow and then times the result, and `make clockgen` calls it and maps the final netlist to build/clockgen/clockgen.spice. Each net there carries its routed capacitance from the flow's SPEF file, coupling included and lumped to ground.
 
 flow/clockgen.sdc holds the constraints with their reasons. The phases and DAC lines must settle within 1.2 ns of the clock edge that launches them, cmp arrives 0.5 to 3 ns after the rising edge that starts the strobe, code gets a whole period and rst_n is not timed.
 
@@ -113,7 +113,7 @@ flow/clockgen.sdc holds the constraints with their reasons. The phases and DAC l
 | vinp, vinn | input | ±0.4 V differential around 0.6 V |
 | vrefp, vrefn, vcm | input | 0.8, 0.4 and 0.6 V |
 | ibias | input | 20 µA into the pin |
-| clk | input | master clock at eight times the sample rate |
+| clk | input | master clock at eight times the sample rate; drives ten register clock pins and two inverters directly, on 13.5 fF of routed wire |
 | rst_n | input | active-low reset of at least 4 master cycles, which holds the sampling phase |
 | fast | input | 1 for 20 MS/s bias, 0 for 5 MS/s |
 | voutp, voutn | output | residue, for a next stage of 1 pF per side |
