@@ -52,7 +52,7 @@ Finger by finger
    Magic writes each finger of the drawn amplifier as a transistor of its own, so the extracted amplifier held 615 of the stage's 1476 transistors, against 101 devices in its schematic, and every Newton step evaluated each of them. The stage benches now simulate Magic's extraction with the fingers that share model, W, L, gate, bulk and both diffusion nets merged into one device with m fingers and their areas and perimeters averaged per side (scripts/merge_fingers.py, 87 devices, every capacitor kept). A 150 ns stretch of the stage at tt took 104 s of CPU instead of 161 s for the same 8968 Newton iterations, and a whole stage run at tt and 20 MS/s 623 s instead of 912 s, beside each other. Its figures moved by at most 0.04 uV in deviation and 0.04 mV in output common mode (stage bench, tt, 20 MS/s, amplifier extracted).
 
 KLU at the plan's step
-   The KLU solver was tried again with the 0.5 ns maximum step. The only run that stopped (mismatch sample 1 at tt, on the isolated well's diode) stopped in the same place with the Sparse solver, so the earlier stops with KLU came with the 1 ns step. The stage, settling and start-up benches now use KLU. With the merged fingers, the unbuffered clock net and KLU, the 13 runs of the stage bench took 97.5 CPU-minutes, eight at a time, against 187 in the clean-clone run of cafd246. Together with the isolated well and the wider precharge device, the nominal deviations moved by at most 0.7 uV. The mismatch samples draw anew, because the merged amplifier has 87 devices to draw for instead of 615, and their worst is 7.4 uV against 7.8 uV (stage bench, amplifier extracted).
+   The KLU solver was tried again with the 0.5 ns maximum step. The only run that stopped (mismatch sample 1 at tt, on the isolated well's diode) stopped in the same place with the Sparse solver, so the earlier stops with KLU came with the 1 ns step. The stage, settling and start-up benches now use KLU. Other changes did not pay on a 150 ns stretch of the stage at tt with the merged fingers (stage deck alone, amplifier extracted). A sine master clock squared by a kit buffer removed the clock source's breakpoints but doubled the Newton iterations (17590 against 8968), the trapezoidal method stopped at 0.9 ns with "timestep too small" on vrefp, and itl4 = 40, bypass and abstol = 1e-10 left the iterations within 1.3%. None is used. With the merged fingers, the unbuffered clock net and KLU, the 13 runs of the stage bench took 97.5 CPU-minutes, eight at a time, against 187 in the clean-clone run of cafd246. Together with the isolated well and the wider precharge device, the nominal deviations moved by at most 0.7 uV. The mismatch samples draw anew, because the merged amplifier has 87 devices to draw for instead of 615, and their worst is 7.4 uV against 7.8 uV (stage bench, amplifier extracted).
 
 Diode fingers in the opened common-mode loop
    The loop bench opens the first-stage common-mode loop by moving every gate on ncm to a probe, except the diode-connected device, which it found by its drain alone. Magic names either diffusion of a finger the drain, so one of the two fingers of the ncm diode had its gate on the probe, and the bench reported 87.5 deg and 44.9 dB for a loop that was opened in the wrong place (loop bench at tt, 20 MS/s, clean-clone run of cafd246, amplifier extracted). With the fingers merged, the whole diode moved to the probe and the bench reported 74.7 deg. A device whose gate shares a net with either diffusion now keeps its gate, and the loop gives 82.0 deg at tt and at least 79.9 deg over the corners (loop bench, amplifier extracted).
@@ -73,7 +73,7 @@ Boost capacitor undershoot
    At turn-off the capacitor's bottom plate went below ground because the follower held the boost switch on while the gate discharged. The follower was made weak and the release device widened. At turn-on the bottom plate went below ground because it floated before the input device conducted, so the bottom-plate release is now delayed by a slow inverter pair.
 
 Cascode drain voltage
-   The discharge cascode's drain-to-source voltage grew while tracking because its source node sagged. A precharge device now parks that node at vdd and the discharge device was made weak. The same device still saw 2.0 V from drain to bulk at ff_cold and 1.32 V, above the kit's 1.6 V, because its drain follows the boosted gate while its bulk was the substrate. The cascode is now placed in the kit's isolated p-well (isolbox of 4.7 by 7.3 um) with the well tied to its source, the NWell ring to vdd and the substrate terminal to vss. The box is sized for the 1.24 um nBuLay enclosure that the kit's isolated-NMOS rules require around the device, its well tap and its gate contact. The terminal scan of the crossings configuration at ff_cold (terminals bench, bootstrap_switch schematic) then gives 1.23 V from drain to bulk on the cascode. The only devices left above 1.6 V are the sampling switches, Minput and Mfollow, at 2.0 V from gate to bulk.
+   The discharge cascode's drain-to-source voltage grew while tracking because its source node sagged. A precharge device now parks that node at vdd and the discharge device was made weak. The same device still saw 2.0 V from drain to bulk at ff_cold and 1.32 V, above the kit's 1.6 V, because its drain follows the boosted gate while its bulk was the substrate. The cascode is now placed in the kit's isolated p-well (isolbox of 4.7 by 7.3 um) with the well tied to its source, the NWell ring to vdd and the substrate terminal to vss. A first box of 4 by 6.8 um failed the kit's nmosi.b and nmosi.c rules on a scratch cell (KLayout DRC). The box is sized for the 1.24 um nBuLay enclosure that the kit's isolated-NMOS rules require around the device, its well tap and its gate contact. The terminal scan of the crossings configuration at ff_cold (terminals bench, bootstrap_switch schematic) then gives 1.23 V from drain to bulk on the cascode. The only devices left above 1.6 V are the sampling switches, Minput and Mfollow, at 2.0 V from gate to bulk.
 
 Mismatch sample after the isolated well
    With the cascode in its isolated well, stage mismatch sample 1 at tt stopped at 792.6 ns with "timestep too small" on the well's junction diode, with the Sparse solver and with KLU alike, while the node sat at vdd in mid-track. The well adds about 13 fF of junction capacitance to the discharge node, which the 0.5 um precharge device charged late. The precharge device is now 1 um wide, and all 13 stage runs finish (stage bench, every corner and rate and 5 samples, amplifier extracted).
@@ -178,7 +178,7 @@ Slack report format
    OpenSTA prints the worst slack as "worst slack max" and "worst slack min", and the flow bench's first parser expected "worst slack" and exited with an error. It now reads each slack by its kind.
 
 Clock tree in every stage run
-   The routed clockgen made the stage, settling and start-up runs 46 to 89% longer than the synthesised netlist had. Its clock tree (a root and two leaf buf_2 cells, a dummy load and a buf_8 rebuffer) spread every master edge over several switching instants, and a 150 ns stretch of the stage at tt needed 8968 Newton iterations against 7255 with the registers clocked from the port. CTS now skips the clock net (flow/pre_cts.tcl), because the ten registers lie at most 86 um of Manhattan distance from the port and its driver serves them directly through 13.5 fF of routed wire. Setup slack is then 0.183 ns and hold slack 0.185 ns (flow bench), and a whole stage run at tt and 20 MS/s took 395 CPU-seconds beside at most two other simulations, with deviation 1.68 uV and output common mode 1.88 mV (stage bench, amplifier extracted).
+   The routed clockgen made the stage, settling and start-up runs 46 to 89% longer than the synthesised netlist had. Its clock tree (a root and two leaf buf_2 cells, a dummy load and a buf_8 rebuffer) spread every master edge over several switching instants, and a 150 ns stretch of the stage at tt needed 8968 Newton iterations against 7255 with the registers clocked from the port. A larger CTS cluster size, a root and tree buffer of buf_4 and CTS_ARGS without the dummy load all kept the two-leaf tree (flow bench), so CTS now skips the clock net (flow/pre_cts.tcl), because the ten registers lie at most 86 um of Manhattan distance from the port and its driver serves them directly through 13.5 fF of routed wire. Setup slack is then 0.183 ns and hold slack 0.185 ns (flow bench), and a whole stage run at tt and 20 MS/s took 395 CPU-seconds beside at most two other simulations, with deviation 1.68 uV and output common mode 1.88 mV (stage bench, amplifier extracted).
 
 Schematics
 ----------
