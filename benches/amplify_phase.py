@@ -254,6 +254,13 @@ def clocks_held():
     return "\n".join(lines) + "\n"
 
 
+def clocks_sampling():
+    lines = ["", "* clocks held in the sampling phase, just before phi1e falls",
+             "vphi1e phi1e 0 {vdd}", "vphi1 phi1 0 {vdd}", "vphi1b phi1b 0 0", "vphi2 phi2 0 0"]
+    lines += [f"v{name} {name} 0 0" for name in DAC_CODE]
+    return "\n".join(lines) + "\n"
+
+
 def input_switches():
     """Kit transmission gates stand in for the bootstrapped input switch, which this bench does not list."""
     lines = ["", "* input sampled on the bottom plates while phi1 is high",

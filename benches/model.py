@@ -318,7 +318,7 @@ wrdata tracking.dat {plates}
 def noise_run(simulator, cells, variants, end, factor):
     """Input-referred kT/C of the sampling network and output noise of the held amplify phase."""
     settings = simulator.settings
-    sides = noise.summing_capacitance(cells, factor)
+    sides = noise.measured_sides(simulator, cells, variants, factor)
     sampling = math.sqrt(noise.sampled_noise(sides, settings.temp))
     noise.check_rppd(simulator, cells)
     text = simulator.run("noise", noise.noise_deck(settings, variants, end))

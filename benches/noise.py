@@ -14,6 +14,7 @@ from amplify_phase import BenchError, progress  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 SWEEP = "dec 20 1k 10g"
+PROBE_FREQUENCY = 1e6
 
 # cap_cmim in the PDK: area coefficient scaled by the corner, sidewall fixed
 CMIM_AREA = 1.5e-15
@@ -79,6 +80,57 @@ def summing_capacitance(cells, factor):
     for side, values in sides.items():
         if values["cs"] <= 0 or values["cf"] <= 0:
             raise BenchError(f"no sampling or feedback capacitors found on side {side}")
+    return sides
+
+
+def capacitance(frequency, voltage, current=1.0):
+    """Capacitance of a node from its complex voltage under an injected ac current."""
+    if frequency <= 0 or not math.isfinite(frequency):
+        raise BenchError(f"probe frequency {frequency} Hz is not positive")
+    if voltage == 0 or not (math.isfinite(voltage.real) and math.isfinite(voltage.imag)):
+        raise BenchError(f"summing-node response {voltage} is zero or not finite")
+    return (current / voltage).imag / (2 * math.pi * frequency)
+
+
+def summing_deck(settings, variants):
+    """Sampling phase held just before phi1e falls, opposite ac currents into the two summing nodes."""
+    body = (phase.supplies(settings) + phase.clocks_sampling() + phase.input_switches() + phase.stage()
+            + "\n* summing nodes driven differentially\n"
+            + "iprobe_xp 0 xp dc 0 ac 1 0\niprobe_xn 0 xn dc 0 ac 1 180\n")
+    control = f"""
+op
+ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+let xp_real = real(v(xp))
+let xp_imag = imag(v(xp))
+let xn_real = real(v(xn))
+let xn_imag = imag(v(xn))
+print xp_real xp_imag xn_real xn_imag
+"""
+    return phase.deck(settings, "summing-node capacitance in the sampling phase", variants, body, control)
+
+
+def measured_sides(simulator, cells, variants, factor):
+    """Cs and Cf from the netlist, Cp as the rest of the summing node's capacitance in the sampling phase.
+
+    The ac measurement counts the input pair's gate capacitance, the switches' junctions and every
+    extracted wiring capacitor, which the capacitor instances alone miss. It takes half the
+    differential voltage, because the top-plate switches' conductance is hundreds of times the
+    capacitive admittance, and a common-mode residue of 1e-4 would move a single side by 0.4 pF.
+    """
+    sides = summing_capacitance(cells, factor)
+    text = simulator.run("summing", summing_deck(simulator.settings, variants))
+    values = phase.read_prints(text, ["xp_real", "xp_imag", "xn_real", "xn_imag"])
+    half = (complex(values["xp_real"], values["xp_imag"]) - complex(values["xn_real"], values["xn_imag"])) / 2
+    total = capacitance(PROBE_FREQUENCY, half)
+    for side, values in sides.items():
+        instances = values["cp"]
+        values["cp"] = total - values["cs"] - values["cf"]
+        if values["cp"] < instances:
+            raise BenchError(f"side {side}: measured Cp {values['cp'] * 1e15:.1f} fF is below the "
+                             f"{instances * 1e15:.1f} fF of capacitor instances on the summing node")
+        progress(f"side {side}: Cs {values['cs'] * 1e12:.4f} pF, Cf {values['cf'] * 1e12:.4f} pF "
+                 f"at cap factor {factor:g}, Cp {values['cp'] * 1e15:.1f} fF at {PROBE_FREQUENCY / 1e6:g} MHz "
+                 f"in the sampling phase ({instances * 1e15:.1f} fF of it in capacitor instances)")
     return sides
 
 
@@ -283,15 +335,12 @@ def main():
             factor = cap_factor(handle.read())
 
         # sampling network
-        sides = summing_capacitance(cells, factor)
-        for side, values in sides.items():
-            progress(f"side {side}: Cs {values['cs'] * 1e12:.4f} pF, Cf {values['cf'] * 1e12:.4f} pF, "
-                     f"Cp {values['cp'] * 1e15:.1f} fF at cap factor {factor:g}")
+        simulator = phase.Simulator(settings)
+        sides = measured_sides(simulator, cells, variants, factor)
         sampling = math.sqrt(sampled_noise(sides, settings.temp))
         gain = sum(side["cs"] for side in sides.values()) / sum(side["cf"] for side in sides.values())
 
         # amplify phase
-        simulator = phase.Simulator(settings)
         check_rppd(simulator, cells)
         end = phase.transient_end(simulator, variants)
         text = simulator.run("noise", noise_deck(settings, variants, end))

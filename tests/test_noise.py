@@ -45,6 +45,57 @@ def test_sampled_noise_from_capacitances():
     assert noise.sampled_noise({"p": side, "n": dict(side)}, 105) / variance == pytest.approx(378.15 / 300.15)
 
 
+def test_capacitance_from_ac_response():
+    frequency = 1e6
+    capacitance = 3.06e-12
+    voltage = 1 / (10e-3 + 2j * math.pi * frequency * capacitance)
+    assert noise.capacitance(frequency, voltage) == pytest.approx(capacitance, rel=1e-9)
+    assert noise.capacitance(frequency, -voltage, -1.0) == pytest.approx(capacitance, rel=1e-9)
+    assert noise.capacitance(2 * frequency, voltage) == pytest.approx(capacitance / 2, rel=1e-9)
+    assert noise.capacitance(frequency, voltage.conjugate()) == pytest.approx(-capacitance, rel=1e-9)
+
+
+def test_capacitance_needs_a_response():
+    with pytest.raises(BenchError):
+        noise.capacitance(1e6, 0j)
+    with pytest.raises(BenchError):
+        noise.capacitance(1e6, complex(float("nan"), 1.0))
+    with pytest.raises(BenchError):
+        noise.capacitance(0.0, 1 + 1j)
+
+
+class FakeSimulator:
+    """Prints the summing-node voltages of a node with Ctotal per side and a common-mode residue."""
+
+    def __init__(self, total, residue=1e-4, conductance=10e-3):
+        self.settings = None
+        half = 1 / (conductance + 2j * math.pi * noise.PROBE_FREQUENCY * total)
+        self.xp, self.xn = half * (1 + residue), -half * (1 - residue)
+
+    def run(self, name, text):
+        return (f"xp_real = {self.xp.real:.12e}\nxp_imag = {self.xp.imag:.12e}\n"
+                f"xn_real = {self.xn.real:.12e}\nxn_imag = {self.xn.imag:.12e}\n")
+
+
+def test_measured_parasitic_capacitance(monkeypatch):
+    monkeypatch.setattr(noise, "summing_deck", lambda settings, variants: "")
+    cells = phase.read_subckts(CELLS)
+    unit = 1.5e-15 * 100 + 40e-18 * 40
+    total = 4 * unit + 0.3e-12
+    sides = noise.measured_sides(FakeSimulator(total), cells, "variants.spice", 1.0)
+    for side in ("p", "n"):
+        print(f"side {side}: Cp {sides[side]['cp'] * 1e15:.2f} fF")
+        assert sides[side]["cs"] == pytest.approx(3 * unit)
+        assert sides[side]["cp"] == pytest.approx(0.3e-12, rel=1e-6)
+
+
+def test_measured_capacitance_below_the_instances_fails(monkeypatch):
+    monkeypatch.setattr(noise, "summing_deck", lambda settings, variants: "")
+    unit = 1.5e-15 * 100 + 40e-18 * 40
+    with pytest.raises(BenchError, match="below"):
+        noise.measured_sides(FakeSimulator(4 * unit + 10e-15), phase.read_subckts(CELLS), "variants.spice", 1.0)
+
+
 CELLS = """
 .subckt cap_array sp0 sp1 sp2 sp3a sp3b xp fp sn0 sn1 sn2 sn3a sn3b xn fn vss
 XCp0 xp sp0 cap_cmim w=10e-6 l=10e-6 m=2
