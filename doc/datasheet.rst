@@ -128,7 +128,7 @@ While rst_n is low, phi1 and phi1e are held high and phi2 low, so the first conv
 Electrical characteristics
 --------------------------
 
-The table gives every row over the sign-off corners (tt; ss at 1.08 V, 105 C and -40 C; ff at 1.32 V, -40 C) and both rates where the row has both. Typ is the value at tt and 20 MS/s. The view column says what was simulated: "extracted amplifier" means the amplifier extracted from its layout with every other cell from its schematic, with estimated wire loads. The input noise is an estimate from kT/C and .noise of the amplify-phase loop, because ngspice has no periodic noise analysis. Rows marked open are listed in signoff/pending with their reason. With fast devices at 105 C, which none of these corners reaches, the phase margin at 5 MS/s and the input noise miss their rows, and signoff/pending lists both with their figures.
+The table gives every row over the sign-off corners (tt; ss at 1.08 V, 105 C and -40 C; ff at 1.32 V, -40 C; ss at 1.08 V, 105 C with best-case passives for the loop and noise rows; ff_cold's devices and passives at 105 C and 1.08 or 1.32 V for the rows named fast_hot_low and fast_hot_high) and both rates where the row has both. Typ is the value at tt and 20 MS/s. The view column says what was simulated: "extracted amplifier" means the amplifier extracted from its layout with every other cell from its schematic, with estimated wire loads. The input noise is an estimate from kT/C and .noise of the amplify-phase loop, because ngspice has no periodic noise analysis. Rows marked open are listed in signoff/pending with their reason. With best-case capacitors at 105 C, at ss_hot_bcs and with fast devices at either supply, the input noise misses its rows, and signoff/pending lists it with its figures.
 
 .. include:: results.rst
 

@@ -198,3 +198,23 @@ Review of the revised plan
      - Alternate skews of (-50, +50, -50) mV and (+50, -50, +50) mV, each widening one inner code and stretching one outer code.
      - settling.skewed_deviation_uv at ss_hot and ss_cold, the project row skewed_deviation.
      - built; 19.5 µV at ss_cold and 8.2 µV at ss_hot
+
+Review of the whole range
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 23 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E3
+     - Fast devices at 105 C: 52 deg at 5 MS/s, noise 160 µV.
+     - high
+     - 1.3 kΩ nulling resistor at 5 MS/s, 80 um rate switch.
+     - rows phase_margin_fast_hot_low and _high, input_noise_fast_hot_low and _high.
+     - margin met (58.8 deg); noise open (159.6 µV)

@@ -60,6 +60,9 @@ Diode fingers in the opened common-mode loop
 Singular start of the extracted amplifier
    The switches bench stopped at ff_cold because ngspice reported a singular matrix on an inner joint of the replica's resistor, although gmin stepping then solved the operating point. The command benches now count a singular-matrix warning as a failure only when neither gmin nor source stepping completes.
 
+Parasitic capacitance of the summing nodes
+   The noise estimate took Cp from the capacitor instances that touch the summing nodes, 36 fF a side, and missed the input pair's gate capacitance and the extracted wiring on inp and inn. The noise bench now drives the two summing nodes with opposite ac currents at 1 MHz in the sampling phase and takes Cp as the rest of the node's capacitance after Cs and Cf. It reads 0.33 to 0.36 pF a side at ff_cold's devices and passives at 105 C, which raises the kT/C share there from 94 to 99 uV (noise bench, amplifier extracted). Reading each side on its own gave -0.40 to +0.56 pF, because the top-plate switches' conductance is about 600 times the capacitive admittance and a common-mode residue of 1e-4 moved each side by hundreds of fF, so the bench reads half the differential voltage.
+
 bootstrap_switch
 ----------------
 
@@ -115,7 +118,7 @@ First-stage short at ss_cold
    With L = 0.15 um second-stage devices the first-stage outputs sat so high at ss_cold that the short switch's NMOS was off, so the previous residue survived the reset. The second-stage devices and their replica moved to L = 0.25 um, the cascode replica was matched to the cascode's current density, and the short switch moved to L = 0.2 um.
 
 Phase margin at 5 MS/s
-   The loop bench gave 56.6 deg at ff_cold and 5 MS/s against the design target of 65 deg, because the second stage's transconductance falls with the 5 MS/s bias while the nulling resistor stays fixed. A 6 um nulling resistor gave 66.5 deg or more at every corner but raised the input noise at ss_cold to 164 uV (noise bench), because it widened the loop's bandwidth at 20 MS/s. The nulling resistor is now 780 ohm, with a 3.1 um resistor switched in parallel by the rate pin at 20 MS/s. On the extracted amplifier this gives 62.0 deg at ff_cold and 5 MS/s, 67.4 deg at ff_cold and 20 MS/s, and 145.5 uV of noise at ss_cold (loop and noise benches). The whole sign-off, with the amplifier's later changes, gives at least 62.5 deg (ss_hot, 5 MS/s) and at most 145.3 uV (ss_cold, 20 MS/s).
+   The loop bench gave 56.6 deg at ff_cold and 5 MS/s against the design target of 65 deg, because the second stage's transconductance falls with the 5 MS/s bias while the nulling resistor stays fixed. A 6 um nulling resistor gave 66.5 deg or more at every corner but raised the input noise at ss_cold to 164 uV (noise bench), because it widened the loop's bandwidth at 20 MS/s. The nulling resistor became 780 ohm, with a 3.1 um resistor switched in parallel by the rate pin at 20 MS/s (raised to 1.3 kohm later, below). On the extracted amplifier this gives 62.0 deg at ff_cold and 5 MS/s, 67.4 deg at ff_cold and 20 MS/s, and 145.5 uV of noise at ss_cold (loop and noise benches). The whole sign-off, with the amplifier's later changes, gives at least 62.5 deg (ss_hot, 5 MS/s) and at most 145.3 uV (ss_cold, 20 MS/s).
 
 Slow common-mode mode
    The loop bench's operating point differed from the end of its amplify-phase transient by 6.4 mV at tt and 8.4 mV at ss_hot at 20 MS/s, and the output common mode at the back end's sampling instant reached 40.8 mV at ss_hot and 5 MS/s (stage bench, extracted). The SC-CMFB switches of phi1e tied about 2 pF to cmp, the diode node of the first-stage common-mode loop, which rang and ended phi1e away from its amplify value, and their turn-off charge kicked cmp by 53 mV. The phi1e bias of the SC-CMFB now comes from a node of its own, cmq, a one-eighth copy of the second stage outside the first-stage loop, held by a 0.25 pF MIM unit. Its diode width sets the output common mode, and the spread between corners stays about 37 mV, because the diode's source-drain voltage equals its gate voltage while the load's is VDD - VCM.
@@ -140,6 +143,12 @@ Fold-sink fingers
 
 Layout rule hits
    The first layout had 14 Metal1 pads under the minimum area of 0.09 um2, on single-finger gate straps, and 12 Via4 end-enclosure hits where tracks ended inside a column. The gate straps are at least 0.36 um wide and tracks now run across the whole column.
+
+Phase margin with fast devices at 105 C
+   With ff_cold's devices and passives taken to 105 C the loop bench gave 52.0 deg at 5 MS/s and 1.08 V and 51.9 deg at 1.32 V, against 55 deg. At 5 MS/s the second stage runs at about 53 uA a side, and at fast devices and 105 C its 1/gm2 is about 970 ohm, above the 780 ohm nulling resistor, so the Miller zero sat in the right half-plane and the loop lagged 128 deg at its 20 MHz crossover. The 5 MS/s resistor is now 10 um (about 1.3 kohm). A 12 um resistor gave 62.8 deg, but at ss_cold the 20 um rate switch of the 20 MS/s leg conducts only a few kohm with 0.5 V of gate drive, so the long resistor also set the 20 MS/s zero there, and the loop crossed at 243 MHz with 52.8 deg and 37 mV of operating-point error. The rate switch is therefore 80 um, which holds ss_cold at 88.6 deg and 99.8 MHz as before. The loop bench then gives 58.8 and 59.3 deg at 5 MS/s and 59.7 deg at 20 MS/s at 1.08 and 1.32 V, and the amplifier alone 59.7 to 59.8 deg (amplifier extracted). Raising the first-stage output level with 0.15 um second-stage devices, which puts the NMOS cascodes back into saturation at that point (they sit 62 mV across at 5 MS/s), raised the DC loop gain from 52.5 to 61.5 dB but lowered the margin to 48.7 deg, so it is not used.
+
+Input noise at 105 C with best-case capacitors (open)
+   With the measured Cp the noise bench gives 160.5 uV at fast devices, 105 C and 1.08 V at 20 MS/s and 162.4 uV at ss_hot_bcs, against 150 uV, because the kT/C share is 99 uV and the amplifier adds 126 to 128 uV, 40% of it from the input pair and 21% from the fold sinks. Three attempts were made (noise bench, amplifier extracted with the named change made in its netlist). A Miller capacitor of 13, 14 or 16 units a side instead of 10 (the latter two with an 8 um resistor at 5 MS/s) gave 152.9, 150.7 and 147.8 uV at 20 MS/s, but the output common mode settled so much slower that the loop bench's operating-point error, an open row, grew from 5.6 to 13.6 mV at that point with 13 units and from 9.3 to 21.9 mV at ss_hot with 16, where the crossover at 20 MS/s fell to 37.5 MHz, so it is not used. A shorter 20 MS/s nulling leg (2 um) raised the amplifier's share by 1.4 uV, and a longer one (6 um) lowered it by 0.9 uV at 1.08 V but raised it at ss_hot_bcs. The 10 um resistor and 80 um rate switch that are now drawn give 159.6 uV at 20 MS/s and 155.7 uV at 5 MS/s at 1.08 V (whole sign-off figures are in signoff/pending). The fold sinks run at gm/Id of about 13, near the input pair's transconductance, and have no headroom left at fast devices and 105 C, so lowering their share needs the first-stage output level raised first.
 
 comparator and threshold_ladder
 -------------------------------

@@ -92,16 +92,16 @@ TRANSISTORS = {
     "XMNI6": ("n", "phi2d", "phi2i", "vss", "vss", 8, 0.13, 2),
     "XMPI7": ("p", "phi2b", "phi2d", "vdd", "vdd", 24, 0.13, 6),
     "XMNI7": ("n", "phi2b", "phi2d", "vss", "vss", 12, 0.13, 3),
-    "XMZA": ("n", "za", "fast", "zsa", "vss", 20, 0.13, 4),
-    "XMZB": ("n", "zb", "fast", "zsb", "vss", 20, 0.13, 4),
+    "XMZA": ("n", "za", "fast", "zsa", "vss", 80, 0.13, 16),
+    "XMZB": ("n", "zb", "fast", "zsb", "vss", 80, 0.13, 16),
 }
 
 # Resistors: ends, w (um), l (um)
 RESISTORS = {
     "XRR1": ("vdd", "xr1", 6, 14),
     "XRR2": ("xr1", "xr", 6, 42),
-    "XRZA": ("o1a", "za", 2, 6),
-    "XRZB": ("o1b", "zb", 2, 6),
+    "XRZA": ("o1a", "za", 2, 10),
+    "XRZB": ("o1b", "zb", 2, 10),
     "XRZC": ("o1a", "zsa", 2, 3.1),
     "XRZD": ("o1b", "zsb", 2, 3.1),
 }

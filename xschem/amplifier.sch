@@ -315,16 +315,16 @@ N 6900 240 7800 240 {lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 6500 100 0 0 {name=CCA model=cap_cmim w=12.9e-6 l=12.9e-6 m=10 spiceprefix=X}
 T {2.5 pF for 60 MHz
 at ss_hot} 6630 80 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/rppd.sym} 6500 -60 0 0 {name=RZA w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0}
-T {zero near p2 at 5
-MS/s} 6630 -80 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/rppd.sym} 6500 -60 0 0 {name=RZA w=2e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0}
+T {1.3 kohm, above 1/gm2
+at ff, 105 C, 5 MS/s} 6630 -80 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/rppd.sym} 6900 -90 0 0 {name=RZC w=2e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0}
 T {in parallel at 20
 MS/s, Rz near 1/gm2} 7030 -110 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6880 20 2 1 {name=MZA l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6880 20 2 1 {name=MZA l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6900 20 0 1 {name=l56 sig_type=std_logic lab=vss text_size_0=0.2}
-T {Ron well under the 400
-ohm leg} 7030 0 0 0 0.2 0.2 {layer=11}
+T {wide, as its gate drive is
+only 0.5 V at ss_cold} 7030 0 0 0 0.2 0.2 {layer=11}
 N 6400 -150 6500 -150 {lab=o1a}
 N 6500 -150 6500 -90 {lab=o1a}
 N 6500 -150 6900 -150 {lab=o1a}
@@ -340,16 +340,16 @@ C {lab_pin.sym} 6830 20 0 0 {name=l58 sig_type=std_logic lab=fast}
 C {sg13g2_pr/cap_cmim.sym} 6500 300 2 1 {name=CCB model=cap_cmim w=12.9e-6 l=12.9e-6 m=10 spiceprefix=X}
 T {2.5 pF for 60 MHz
 at ss_hot} 6630 310 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/rppd.sym} 6500 460 2 1 {name=RZB w=2e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0}
-T {zero near p2 at 5
-MS/s} 6630 470 0 0 0.2 0.2 {layer=11}
+C {sg13g2_pr/rppd.sym} 6500 460 2 1 {name=RZB w=2e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0}
+T {1.3 kohm, above 1/gm2
+at ff, 105 C, 5 MS/s} 6630 470 0 0 0.2 0.2 {layer=11}
 C {sg13g2_pr/rppd.sym} 6900 490 2 1 {name=RZD w=2e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1 text_size_3=0}
 T {in parallel at 20
 MS/s, Rz near 1/gm2} 7030 500 0 0 0.2 0.2 {layer=11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6880 380 0 0 {name=MZB l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6880 380 0 0 {name=MZB l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6900 380 0 1 {name=l59 sig_type=std_logic lab=vss text_size_0=0.2}
-T {Ron well under the 400
-ohm leg} 7030 370 0 0 0.2 0.2 {layer=11}
+T {wide, as its gate drive is
+only 0.5 V at ss_cold} 7030 370 0 0 0.2 0.2 {layer=11}
 N 6400 550 6500 550 {lab=o1b}
 N 6500 550 6500 490 {lab=o1b}
 N 6500 550 6900 550 {lab=o1b}
