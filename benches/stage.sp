@@ -7,7 +7,9 @@
 .csparam tm={tm}
 .csparam tstop={tstop}
 .csparam vdd={vdd}
-.option method=gear klu
+* vntol 0.5 uV: with the default 1 uV the run at tt and 20 MS/s stopped with
+* "timestep too small" while the three comparators regenerated
+.option method=gear klu vntol=0.5u
 
 * supply, references and bias
 vsupply vdd 0 pwl(0 0 2n {vdd})
