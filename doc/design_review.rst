@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, against the requirements alone, by working concrete cases through it at the worst corner. Each fault below was shown with a failing case and the plan was changed. No limit was eased. The status column says what exists in the project today. Its figures come from one whole sign-off, .ci/run on a clean clone of commit acbfa04, with the amplifier extracted from its layout and the other cells from their schematics, at the worst corner of each row. The statuses of S4, D5, D6, P1 and P2 give the later run of commit 22d36c3, in which clockgen is the routed netlist of its OpenROAD flow, the model is built and the stage benches simulate the extracted amplifier with its fingers merged. The status of D7 gives the crossings run that it names.
+The plan was reviewed before any circuit was drawn, against the requirements alone, by working concrete cases through it at the worst corner. Each fault below was shown with a failing case and the plan was changed. No limit was eased. The status column says what exists in the project today. Its figures come from one whole sign-off, .ci/run on a clean clone of commit acbfa04, with the amplifier extracted from its layout and the other cells from their schematics, at the worst corner of each row. The statuses of S4, D5, D6, P1 and P2 give the later run of commit 22d36c3, in which clockgen is the routed netlist of its OpenROAD flow, the model is built and the stage benches simulate the extracted amplifier with its fingers merged. The statuses of R2 and E3 give the clean-clone run of commit d9e8677, whose rows also cover ss_hot_bcs and fast devices at 105 C. The status of D7 gives the crossings run that it names.
 
 First review
 ------------
@@ -26,8 +26,8 @@ First review
      - With the kit's PMOS noise coefficient of 1.85 and fold sinks at gm/Id of 8 to 10, Cc = 1.5 pF gives 121 to 128 µV from the amplifier and 154 to 162 µV in total at 105 C.
      - high
      - Cc of about 3 pF per side with gm1 scaled to keep the GBW. The power budget rises to 2.8 mW at 20 MS/s.
-     - noise bench printing each device's share at every corner. The 105 C, ss, cap bcs crossing is not run.
-     - built; 145.3 µV at ss_cold and 144.6 µV at ss_hot, 20 MS/s, met; the 105 C, ss, cap bcs crossing gives 159.2 µV, open (doc/crossings.rst)
+     - noise bench printing each device's share at every corner, ss_hot_bcs (105 C, ss, cap bcs) among them.
+     - built; 147.1 µV at ss_cold and 146.5 µV at ss_hot, 20 MS/s, met; 161.9 µV at ss_hot_bcs and 159.6 µV with fast devices at 105 C, open (signoff/pending)
    * - R3
      - Clearing Cf in phi1e puts the summing node at 0.427 V in phi2 and takes 78 to 88 mV of tail headroom at ss_cold.
      - medium
@@ -214,7 +214,7 @@ Review of the whole range
      - Status
    * - E3
      - Fast devices at 105 C: 52 deg at 5 MS/s, noise 160 µV.
-     - high
+     - medium
      - 1.3 kΩ nulling resistor at 5 MS/s, 80 um rate switch.
      - rows phase_margin_fast_hot_low and _high, input_noise_fast_hot_low and _high.
      - margin met (58.8 deg); noise open (159.6 µV)

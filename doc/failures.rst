@@ -148,7 +148,7 @@ Layout rule hits
    The first layout had 14 Metal1 pads under the minimum area of 0.09 um2, on single-finger gate straps, and 12 Via4 end-enclosure hits where tracks ended inside a column. The gate straps are at least 0.36 um wide and tracks now run across the whole column.
 
 Phase margin with fast devices at 105 C
-   With ff_cold's devices and passives taken to 105 C the loop bench gave 52.0 deg at 5 MS/s and 1.08 V and 51.9 deg at 1.32 V, against 55 deg. At 5 MS/s the second stage runs at about 53 uA a side, and at fast devices and 105 C its 1/gm2 is about 970 ohm, above the 780 ohm nulling resistor, so the Miller zero sat in the right half-plane and the loop lagged 128 deg at its 20 MHz crossover. The 5 MS/s resistor is now 10 um (about 1.3 kohm). A 12 um resistor gave 62.8 deg, but at ss_cold the 20 um rate switch of the 20 MS/s leg conducts only a few kohm with 0.5 V of gate drive, so the long resistor also set the 20 MS/s zero there, and the loop crossed at 243 MHz with 52.8 deg and 37 mV of operating-point error. The rate switch is therefore 80 um, which holds ss_cold at 88.6 deg and 99.8 MHz as before. The loop bench then gives 58.8 and 59.3 deg at 5 MS/s and 59.7 deg at 20 MS/s at 1.08 and 1.32 V, and the amplifier alone 59.7 to 59.8 deg (amplifier extracted). Raising the first-stage output level with 0.15 um second-stage devices, which puts the NMOS cascodes back into saturation at that point (they sit 62 mV across at 5 MS/s), raised the DC loop gain from 52.5 to 61.5 dB but lowered the margin to 48.7 deg, so it is not used.
+   With ff_cold's devices and passives taken to 105 C the loop bench gave 52.0 deg at 5 MS/s and 1.08 V and 51.9 deg at 1.32 V, against 55 deg. At 5 MS/s the second stage runs at about 53 uA a side, and at fast devices and 105 C its 1/gm2 is about 970 ohm, above the 780 ohm nulling resistor, so the Miller zero sat in the right half-plane and the loop lagged 128 deg at its 20 MHz crossover. The 5 MS/s resistor is now 10 um (about 1.3 kohm). A 12 um resistor gave 62.8 deg, but at ss_cold the 20 um rate switch of the 20 MS/s leg conducts only a few kohm with 0.5 V of gate drive, so the long resistor also set the 20 MS/s zero there, and the loop crossed at 243 MHz with 52.8 deg and 37 mV of operating-point error. The rate switch is therefore 80 um, which holds ss_cold at 88.6 deg and 99.8 MHz as before. The loop bench then gives 58.8 and 59.3 deg at 5 MS/s and 59.7 deg at 20 MS/s at 1.08 and 1.32 V, and the amplifier alone 59.7 to 59.8 deg (amplifier extracted). Raising the first-stage output level with 0.15 um second-stage devices, which puts the NMOS cascodes back into saturation at that point (they sit 62 mV across at 5 MS/s), raised the DC loop gain from 52.5 to 61.5 dB but lowered the margin to 48.7 deg, so it is not used. In the clean-clone run of commit d9e8677 the open loop_operating_point row moved from 9.32 to 9.88 mV at its worst, at ss_cold and 20 MS/s instead of ss_hot, within a tenth (loop bench, amplifier extracted).
 
 Input noise at 105 C with best-case capacitors (open)
    With the measured Cp the noise bench gives 160.5 uV at fast devices, 105 C and 1.08 V at 20 MS/s and 162.4 uV at ss_hot_bcs, against 150 uV, because the kT/C share is 99 uV and the amplifier adds 126 to 128 uV, 40% of it from the input pair and 21% from the fold sinks. Three attempts were made (noise bench, amplifier extracted with the named change made in its netlist). A Miller capacitor of 13, 14 or 16 units a side instead of 10 (the latter two with an 8 um resistor at 5 MS/s) gave 152.9, 150.7 and 147.8 uV at 20 MS/s, but the output common mode settled so much slower that the loop bench's operating-point error, an open row, grew from 5.6 to 13.6 mV at that point with 13 units and from 9.3 to 21.9 mV at ss_hot with 16, where the crossover at 20 MS/s fell to 37.5 MHz, so it is not used. A shorter 20 MS/s nulling leg (2 um) raised the amplifier's share by 1.4 uV, and a longer one (6 um) lowered it by 0.9 uV at 1.08 V but raised it at ss_hot_bcs. The 10 um resistor and 80 um rate switch that are now drawn give 159.6 uV at 20 MS/s and 155.7 uV at 5 MS/s at 1.08 V (whole sign-off figures are in signoff/pending). The fold sinks run at gm/Id of about 13, near the input pair's transconductance, and have no headroom left at fast devices and 105 C, so lowering their share needs the first-stage output level raised first.
