@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, against the requirements alone, by working concrete cases through it at the worst corner. Each fault below was shown with a failing case and the plan was changed. No limit was eased. The status column says what exists in the project today. Its figures come from one whole sign-off, .ci/run on a clean clone of commit acbfa04, with the amplifier extracted from its layout and the other cells from their schematics, at the worst corner of each row. The statuses of S4, D5, D6, P1 and P2 give the later run of commit 22d36c3, in which clockgen is the routed netlist of its OpenROAD flow, the model is built and the stage benches simulate the extracted amplifier with its fingers merged. The statuses of R2 and E3 give the clean-clone run of commit d9e8677, whose rows also cover ss_hot_bcs and fast devices at 105 C. The status of D7 gives the crossings run that it names.
+The plan was reviewed before any circuit was drawn, against the requirements alone, by working concrete cases through it at the worst corner. Each fault below was shown with a failing case and the plan was changed. No limit was eased. The status column says what exists in the project today. Its figures come from one whole sign-off, .ci/run on a clean clone of commit acbfa04, with the amplifier extracted from its layout and the other cells from their schematics, at the worst corner of each row. The statuses of S4, D5, D6, P1 and P2 give the later run of commit 22d36c3, in which clockgen is the routed netlist of its OpenROAD flow, the model is built and the stage benches simulate the extracted amplifier with its fingers merged. The statuses of R2 and E3 give the clean-clone run of commit d9e8677, with the amplifier extracted, whose rows also cover ss_hot_bcs and fast devices at 105 C. The status of D7 gives the crossings run that it names.
 
 First review
 ------------

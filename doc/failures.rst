@@ -43,7 +43,7 @@ Stage step at 5 MS/s
    Raising the stage bench's maximum step from 0.5 ns to a twelfth of the master period (2.1 ns at 5 MS/s) moved the nominal figures at tt by under 0.5 uV and cut the run by a third, but with the amplifier's own SC-CMFB replica the whole sign-off then stopped at 5 MS/s with "timestep too small" on vrefp at tt and on vcm at ss_cold. The bench keeps the 0.5 ns step. A relative tolerance of 2e-3 or a trtol of 14 saved 18% of a run but moved held_residue by 13 uV, so neither is used.
 
 Timestep too small while the comparators regenerate
-   With the 1.3 kohm nulling resistor and the 80 um rate switch in the amplifier, the stage bench at tt and 20 MS/s stopped at 542.6 ns with "timestep too small" on vrefp, in a clean-clone run of .ci/run and again alone, while the three comparators regenerated with steps near 0.1 ns. A maximum Gear order of 2 stopped at the same instant. A node tolerance (vntol) of 0.5 uV instead of 1 uV, an abstol of 1e-13 A and a 0.4 ns maximum step each ran past it (stage deck alone to 600 ns). The stage bench now uses vntol = 0.5 uV, which tightens the solution and cost no time at tt and 5 MS/s (295 s against 294 s). Its figures at tt moved by at most 4 nV of held residue and 0.7 nV of deviation (stage bench, tt, both rates, amplifier extracted).
+   With the 1.3 kohm nulling resistor and the 80 um rate switch in the amplifier, the stage bench at tt and 20 MS/s stopped at 542.6 ns with "timestep too small" on vrefp, in a clean-clone run of .ci/run and again alone, while the three comparators regenerated with steps near 0.1 ns. A maximum Gear order of 2 stopped at the same instant. A node tolerance (vntol) of 0.5 uV instead of 1 uV, an abstol of 1e-13 A and a 0.4 ns maximum step each ran past it (stage deck alone to 600 ns). The stage bench now uses vntol = 0.5 uV, which tightens the solution and cost no time at tt and 5 MS/s (295 s against 294 s, each beside other stage runs). There its figures moved by at most 4 nV of held residue and 0.7 nV of deviation (stage bench, tt, 5 MS/s, amplifier extracted); at 20 MS/s the run had no earlier figure to compare. Why Newton's iteration failed at that instant was not found, so the tolerance stands in the stage bench alone, where the stop occurred; the settling and start-up benches, which simulate the same comparators and clockgen, keep the default and ran through in the same sign-off.
 
 Master period in the mode-change run
    The first mode-change post script took each conversion's master period from the last two clock edges, and its own test with a synthetic clock read the input 0.56 ns off, because crossings found on a sampled waveform move by up to half a time step. It now averages the six periods before each phi2e edge, which all lie in one conversion.
